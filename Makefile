@@ -68,8 +68,12 @@ main: all
 # Recorded sweeps
 # ------------------------------------------------------------------------------
 
+# The record is written only when the run succeeds, and its first line
+# names the command.
 tgsw-sweep: build/xschem/tgsw.spice
-	signoff sim $(CONFIG) tgsw_ron --corner ss_n40 --out build/sweep/tgsw | tee doc/records/tgsw_ron_ss_n40.txt
+	@mkdir -p build/sweep doc/records
+	signoff sim $(CONFIG) tgsw_ron --corner ss_n40 --out build/sweep/tgsw > build/sweep/tgsw_ron.txt
+	{ echo "# make tgsw-sweep CONFIG=$(CONFIG)"; cat build/sweep/tgsw_ron.txt; } > doc/records/tgsw_ron_ss_n40.txt
 
 clean:
 	rm -rf build

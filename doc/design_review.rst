@@ -1,0 +1,156 @@
+=============================
+keen-hold design review table
+=============================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case
+at its worst corner. The table gives the case, its severity, the fix taken into
+the design and the run that covers it. Figures quoted here are from the
+schematic netlists (no layout exists yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Standard-threshold transmission gates measured 31 kohm at 0.85 V and
+       16 kohm at 1.0 V at ss_n40, so the top-plate and upper-range switches
+       barely conduct and the top-plate error carries from sample to sample.
+     - blocker
+     - Every switch is a tgsw of nfet_01v8_lvt and pfet_01v8_lvt. The track
+       budget carries Rtop times 0.6 pF with Rtop under 2 kohm.
+     - function row at ss_n40; ``make tgsw-sweep`` records the on-resistance
+       from 0.6 to 1.1 V at ss_n40 in doc/records/tgsw_ron_ss_n40.txt.
+   * - R2
+     - A pfet_01v8 PMOS cascode needs its gate at 0.15 V at ss_n40, below
+       boostn's range, so the folding sources enter triode and gain collapses.
+     - blocker
+     - PMOS cascodes and the boostp input pair are pfet_01v8_lvt. NMOS cascode
+       gates stay under boostp's ceiling.
+     - gain row at ss_n40. The gain bench prints the four cascode gate levels
+       (vgnp, vgnn, vgpp, vgpn) and each booster's output margin.
+   * - R3
+     - With folding current equal to the tail, a fully steered input pair
+       starves one cascode and rails its booster during slewing.
+     - major
+     - Each folding source carries 224 uA against a 170 uA tail (1.32 times).
+     - settle at ff_n40 and ss_85, which prints the boosters' output extremes
+       during the steps (gn_max_v, gn_min_v, gp_max_v, gp_min_v).
+   * - R4
+     - A first-order settling model agrees with the transistors within
+       1.5 ns only between about 61 and 65 degrees of margin.
+     - major
+     - The model uses second-order settling from the loop bench's crossover
+       and margin, with a doublet term from boostloop.
+     - model_agree row. The model is not built yet and stands in
+       signoff/pending.
+   * - R5
+     - The boosters' own common-mode loops had no stability figure, and the
+       CMFB was measured only in hold, its easier network.
+     - major
+     - boostloop prints both boosters' common-mode margins, cmloop reports the
+       lower of the track and hold networks, and differential loops are probed
+       in antiphase in both halves.
+     - cm_pm, boostp_cm_pm and boostn_cm_pm rows.
+   * - R6
+     - The sequencer testbench's faulty stages sat on the comparator
+       thresholds, so a stage with gain 1 or an offset of FS/8 could pass.
+     - major
+     - Faulty stages use gain 0.5 and a 0.25 V output offset. The datasheet
+       states the self-test's detection limits.
+     - seq_bench row. The testbench is not built yet and stands in
+       signoff/pending.
+   * - R7
+     - Swapping the positive step's expected bits (1,1) changes nothing.
+     - major
+     - The planted logic fault swaps the zero step's expected bits instead.
+     - The faults check. The fault is not planted yet and stands in
+       signoff/pending.
+   * - R8
+     - Circuit faults patched into a drawn leaf's schematic never reach the
+       extracted netlist that is simulated.
+     - major
+     - Circuit faults go where the simulated netlist keeps them, in the
+       ota_gb wiring and in bias.
+     - The faults check after the core is drawn. Not planted yet.
+   * - R9
+     - With boostp's inputs swapped, a symmetric DC solution still exists and
+       the 1 Hz gain can even rise.
+     - major
+     - The polarity fault is aimed at boostloop. Its measurement reports
+       -180 degrees for a loop whose low-frequency gain has the wrong sign,
+       and its tests include that case. boostloop ties each booster's two
+       outputs together through a 1 GH inductor, so a swapped booster cannot
+       latch the operating point.
+     - tests/test_loopgain.py; fault F1 against boostp_pm once planted.
+   * - R10
+     - At ff, 85 C and low capacitors, sampled noise reaches about 224 uV
+       against 220 uV.
+     - major
+     - The noise budget is set at that case, with the OTA's hold share at
+       most 140 uV.
+     - noise row at ff_n40, which runs at 85 C.
+   * - R11
+     - Phase margin needs the folding pole above twice beta times fu, about
+       300 MHz at ff_n40.
+     - minor
+     - Added to the settling budget.
+     - pm row at ff_n40.
+   * - R12
+     - About 65 whole-circuit transients were estimated at 15 to 25 minutes on
+       8 cores, with little margin.
+     - minor
+     - The README records the measured CI wall time and the longest run.
+     - README, section 6.
+
+2. Second review
+================
+
+A second reading of the plan found three more cases. They were checked with
+the shortest run that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No bench measured the output common mode, and the gain bench forced it
+       to VCM. A CMFB error of 100 mV would cut the PMOS cascode headroom at
+       ss_n40 while every row still passed.
+     - major
+     - The function bench prints the worst held output common-mode error
+       (cm_err_mv), held by the project row function_cm to 20 mV at every
+       corner. The gain bench takes its minimum over output common modes of
+       0.83, 0.85 and 0.87 V, so the whole range that row allows is covered.
+     - function_cm row; gain row.
+   * - S2
+     - Each booster's common-mode loop was closed inside its leaf, so a probe
+       at the booster outputs left it closed and measured a loop with no
+       unity crossing.
+     - major
+     - Each booster brings its common-mode loop out as two ports (CMO, CMI).
+       ota_gb_open leaves them apart and ota_gb joins them, and boostloop
+       breaks that loop between the two ports.
+     - boostp_cm_pm and boostn_cm_pm rows.
+   * - S3
+     - Once the OTA and boosters are drawn as separate blocks, the wires
+       between them carry no capacitance in any netlist.
+     - major
+     - ota_gb_open carries 10 fF route loads on the eight cascode nets and the
+       two common-mode nets, and the stage around the amplifier carries route
+       loads on the summing nodes, outputs and CMC. These stay in the SPICE
+       levels after the leaves are drawn.
+     - settle, pm and settle_tail rows, which simulate those levels.

@@ -1,0 +1,22 @@
+# boostn: differential loop margin of 23 degrees
+
+## What failed
+
+The first boostn had 23 degrees of phase margin in its differential loop, with
+the loop crossing unity at 451 MHz (boostloop, tt).
+
+## Cause
+
+The input pair (nfet_01v8, W = 16 um, L = 0.5 um, 20 uA each) gave about
+340 uS, which put the crossover above two poles that boostn cannot move: the
+main folding node SPP/SPN, loaded by the wide folding source, and boostn's own
+folding node, whose PMOS cascode carries only 10 uA. The phase at 450 MHz was
+-163 degrees.
+
+## Fix
+
+The input pair was made W = 4 um, L = 1 um at the same current. The lower
+transconductance and the smaller drain capacitance on the folding node moved
+the crossover to 280 MHz, which is still above the main loop's bandwidth
+(about 130 MHz), and the margin rose to 55 degrees at tt, 58 degrees at ss_n40
+and 53 degrees at ff_n40.
