@@ -27,8 +27,8 @@ xcfp inp outn sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 xcfn inn outp sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
-xcmp outp cmc sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcmn outn cmc sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xcmp outp cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+xcmn outn cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 
 * ------------------------------------------------------------------------------
 * DC fixtures

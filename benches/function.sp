@@ -49,21 +49,22 @@ tran 0.1n 1156n
 let lsb = 1/1024
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
-compose level values 0 0.24 -0.22 0.20 -0.16 0.12 -0.08 0.04 -0.02 0.10 -0.14 0.18 -0.245
+* negative values in parentheses, or compose takes them as subtractions
+compose level values 0 0.24 (-0.22) 0.20 (-0.16) 0.12 (-0.08) 0.04 (-0.02) 0.10 (-0.14) 0.18 (-0.245)
 meas tran zero find vout at=554.5n
 let worst = 0
 let cmworst = 0
 let k = 0
-while k < 13
+while k lt 13
   let when = 554.5e-9 + 50e-9*k
   meas tran held find vout at=$&when
   meas tran common find vocm at=$&when
   let cm = abs(common - 0.85)
-  if cm > cmworst
+  if cm gt cmworst
     let cmworst = cm
   end
   let error = abs(held - zero - 2*level[k])
-  if error > worst
+  if error gt worst
     let worst = error
   end
   let k = k + 1

@@ -19,8 +19,8 @@ xbias vdda 0 ibias vbt vbn vbp vcn vcp vbcm vcmi bias
 xdut vdda 0 inp inn outp outn cmc vbt vbn vbp vcn vcp ota_gb
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
-xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 
 * ------------------------------------------------------------------------------
 * DC fixtures

@@ -22,9 +22,11 @@ vprbn   outn on 0
 * ------------------------------------------------------------------------------
 
 .control
+alter @vinp[acmag] = 1
 noise v(sample) vinp dec 20 1k 10g
 setplot noise2
 let track_v = onoise_total
+set track_v = "$&track_v"
 
 * ------------------------------------------------------------------------------
 * Hold: amplifier noise at the output, referred to the input by the gain of 2
@@ -32,9 +34,11 @@ let track_v = onoise_total
 
 alterparam track=0
 reset
+alter @vtapcm[acmag] = 1
 noise v(outp, outn) vtapcm dec 20 1k 10g
 setplot noise4
 let hold_v = onoise_total/2
+let track_v = $track_v
 
 let track_uv = track_v*1e6
 let hold_uv = hold_v*1e6

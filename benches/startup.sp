@@ -22,12 +22,12 @@ vinn    inns 0 0.75
 rinp    inps inp 100
 rinn    inns inn 100
 
-.save v(outp) v(outn) v(vddd) v(xdut.ph2)
+.save v(outp) v(outn) v(vddd) v(xdut.xstage.ph2)
 
 .control
 tran 0.1n 2500n uic
 let vout = v(outp) - v(outn)
-let ph2 = v(xdut.ph2)/vecmax(v(vddd))
+let ph2 = v(xdut.xstage.ph2)/vecmax(v(vddd))
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vout ph2

@@ -60,6 +60,7 @@ def main(argv):
     parser.add_argument("--tolerance", type=float, default=0.02, help="allowed final-value error, V")
     parser.add_argument("--band", type=float, default=0.5e-3)
     parser.add_argument("--least", type=float, default=150e-9, help="shortest hold counted as extended, s")
+    parser.add_argument("--guard", type=float, default=1e-9, help="end of hold left out, where the next phase starts, s")
     args = parser.parse_args(argv)
 
     table = read_table(args.table)
@@ -74,7 +75,7 @@ def main(argv):
 
     times, tails = [], []
     for (start, end), wanted in zip(holds, expect):
-        taken, final = settle(time, output, start, end, args.band, 10e-9)
+        taken, final = settle(time, output, start, end - args.guard, args.band, 10e-9)
         if abs(final - wanted) > args.tolerance:
             raise MeasureError(f"hold at {start * 1e9:.1f} ns ends at {final:.4f} V, not near {wanted:.4f} V")
         times.append(taken)

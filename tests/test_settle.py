@@ -49,6 +49,20 @@ def test_tail_reports_late_ringing(table):
     assert figures["settle_ns"] > 20
 
 
+def test_switching_at_hold_end_is_left_out(table):
+    wave = holds_wave([0.5, -0.5], [2e-9, 1e-9])
+    kick = np.zeros_like(wave["time"])
+    for end in (220e-9, 470e-9):
+        kick[(wave["time"] > end - 0.4e-9) & (wave["time"] < end)] = 0.05
+    wave["vout"] = wave["vout"] + kick
+    path = table(wave)
+    code, figures, _ = measure("settle.py", path, "--threshold", 0.9, "--expect", "0.5,-0.5")
+    assert code == 0
+    assert abs(figures["settle_ns"] - 2 * np.log(1000)) < 0.1
+    code, figures, _ = measure("settle.py", path, "--threshold", 0.9, "--expect", "0.5,-0.5", "--guard", 0)
+    assert figures["settle_ns"] > 190
+
+
 def test_dead_output_fails(table):
     path = table(holds_wave([0.0, 0.0], [1e-9, 1e-9]))
     code, _, error = measure("settle.py", path, "--threshold", 0.9, "--expect", "0.5,-0.5")

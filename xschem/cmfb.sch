@@ -19,23 +19,23 @@ C {ipin.sym} -400 160 0 0 {name=p15 lab=PH2B}
 C {iopin.sym} -400 200 0 0 {name=p16 lab=VDDA}
 C {iopin.sym} -400 240 0 0 {name=p17 lab=VSSA}
 T {sense} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -100 0 0 {name=CCP model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -100 0 0 {name=CCP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -130 0 0 {name=l20 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 40 -70 0 0 {name=l21 sig_type=std_logic lab=OUTP}
-T {100 fF, 1/5 of load} 0 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=CCN model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+T {75 fF, 3/20 of load} 0 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=CCN model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l24 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 sig_type=std_logic lab=OUTN}
-T {100 fF, matches CCP} 160 -55 0 0 0.2 0.2 {}
+T {75 fF, matches CCP} 160 -55 0 0 0.2 0.2 {}
 T {refresh} 400 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -100 0 0 {name=CRP model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -100 0 0 {name=CRP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 -130 0 0 {name=l29 sig_type=std_logic lab=crp_cm}
 C {lab_pin.sym} 440 -70 0 0 {name=l30 sig_type=std_logic lab=crp_out}
-T {50 fF, Cr/Cc = 1/2} 400 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=CRN model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+T {75 fF, halves CM error per cycle} 400 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=CRN model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l33 sig_type=std_logic lab=crn_cm}
 C {lab_pin.sym} 600 -70 0 0 {name=l34 sig_type=std_logic lab=crn_out}
-T {50 fF, matches CRP} 560 -55 0 0 0.2 0.2 {}
+T {75 fF, matches CRP} 560 -55 0 0 0.2 0.2 {}
 T {PH1: charge Cr to VCM - VBCM} 0 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 200 0 0 {name=MN1PO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 60 170 0 1 {name=l38 sig_type=std_logic lab=crp_out}
