@@ -45,7 +45,7 @@ rinn    inns inn 100
 * ------------------------------------------------------------------------------
 
 .control
-tran 0.1n 1156n
+tran 0.5n 1156n
 let lsb = 1/1024
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2

@@ -12,7 +12,8 @@ rclk    clks clk 100
 vtest   test 0 0
 vrst    rst_n 0 pwl(0 0 20n 0 20.3n {vddd})
 
-* both inputs at the common mode through the source resistance
+* both inputs at the common mode through the source resistance; the sixth
+* sample is read, once the output common mode has settled
 vinp    inps 0 0.85
 vinn    inns 0 0.85
 rinp    inps inp 100
@@ -21,9 +22,9 @@ rinn    inns inn 100
 .save v(outp) v(outn)
 
 .control
-tran 0.1n 205n
+tran 0.5n 305n
 let vout = v(outp) - v(outn)
-meas tran held find vout at=204.5n
+meas tran held find vout at=304.5n
 let offset_mv = held/2*1000
 print offset_mv
 .endc

@@ -21,7 +21,7 @@ rinn    inns inn 100
 .save v(vdda) v(vddd) i(vdda) i(vddd)
 
 .control
-tran 0.1n 2u
+tran 0.5n 2u
 * IBIAS is drawn from vdda, so it is inside i(vdda)
 let supply = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
 meas tran average avg supply from=1u to=2u

@@ -22,7 +22,7 @@ rinn    inns inn 100
 .save v(clk) v(test) v(xdut.holdx) v(sout) v(done) v(pass) v(outp) v(outn) v(vddd)
 
 .control
-tran 0.1n 1200n
+tran 0.5n 1000n
 let supply = v(vddd)
 let clk = v(clk)/supply
 let test = v(test)/supply

@@ -38,7 +38,7 @@ rinn    inns inn 100
 + v(xdut.xota.gpp) v(xdut.xota.gpn)
 
 .control
-tran 0.05n 960n
+tran 0.25n 960n
 let vout = v(outp) - v(outn)
 let ph2 = v(xdut.xstage.ph2)/v(vddd)
 set wr_singlescale

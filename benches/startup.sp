@@ -25,7 +25,7 @@ rinn    inns inn 100
 .save v(outp) v(outn) v(vddd) v(xdut.xstage.ph2)
 
 .control
-tran 0.1n 2500n uic
+tran 0.5n 2500n uic
 let vout = v(outp) - v(outn)
 let ph2 = v(xdut.xstage.ph2)/vecmax(v(vddd))
 set wr_singlescale
