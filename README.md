@@ -14,9 +14,38 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
 
 ## 1. Results
 
-The table below is the specification table that `signoff run signoff/keen-hold.toml` wrote (spec/table.md) in the run named under it. Every figure comes from the schematic netlists of the leaves with their estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model does not exist yet.
+The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (spec/table.md) in one whole run on the schematic netlists of the tree committed as 9ef60ad, on 2026-12-22. Every figure is from the schematic netlists with estimated wire loads (schematic). No block is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. Worst is the worst corner's figure, and noise runs at 85 C at each corner.
 
-@RESULTS@
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 17.01 ns | ss_85 | schematic | met |
+| settle_16 (stretch) | ≤ 16 ns | 17.01 ns | ss_85 | schematic | missed |
+| gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 80.14 dB | ss_85 | schematic | met |
+| gain_90 (stretch) | ≥ 90 dB | 80.14 dB | ss_85 | schematic | missed |
+| pm, main loop | ≥ 60 deg | 85.6 deg | ss_n40 | schematic | met |
+| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.013 % | ss_85 | schematic | met |
+| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 262.0 uV | ff_n40 | schematic | missed, pending |
+| power at tt | ≤ 2.4 mW | 1.33 mW | tt | schematic | met |
+| selftest_pass | 1 | 1 | all | schematic | met |
+| selftest_clocks | ≤ 32 | 17 | all | schematic | met |
+| selftest_mismatch, 6 samples | 1 | 1 | tt | schematic | met |
+| model_agree | ≤ 1.5 ns | | | | not built, pending |
+| function_tt | ≤ 0.5 LSB | 0.229 LSB | tt | schematic | met |
+| function | ≤ 1 LSB | 0.229 LSB | tt | schematic | met |
+| startup | ≤ 2000 ns | 356 ns | ss_n40 | schematic | met |
+| cm_pm, lower of track and hold | ≥ 45 deg | 81.7 deg | ss_n40 | schematic | met |
+| boostp_pm | ≥ 45 deg | 61.4 deg | ss_n40 | schematic | met |
+| boostn_pm | ≥ 45 deg | 53.6 deg | ff_n40 | schematic | met |
+| boostp_cm_pm | ≥ 45 deg | 48.2 deg | ff_n40 | schematic | met |
+| boostn_cm_pm | ≥ 45 deg | 55.2 deg | ss_n40 | schematic | met |
+| offset, sigma of 30 samples (reported) | none | 4.64 mV | tt | schematic | reported |
+| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | | | | not built, pending |
+| function_cm, output common mode (project) | ≤ 20 mV | 3.13 mV | ss_85 | schematic | met |
+| tgsw_ron, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 1171 ohm | ss_n40 | schematic | met |
+| clkgen gaps (project) | 0.3 to 1.5 ns | 0.54 to 1.24 ns | ff_n40, ss_n40 | schematic | met |
+| cmp_decision at 5 mV (project) | ≤ 2 ns | 1.01 ns | ss_n40 | schematic | met |
+
+The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending.
 
 ## 2. Use
 
