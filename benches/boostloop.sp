@@ -40,7 +40,7 @@ edcp dcp 0 vol='v(vcmi) - 0.5*v(err)'
 edcn dcn 0 vol='v(vcmi) + 0.5*v(err)'
 lfp dcp inp 1G
 lfn dcn inn 1G
-ecmc cmcdc 0 vol='v(vbcm) + 1000*(0.5*(v(outp) + v(outn)) - vcm)'
+ecmc cmcdc 0 vol='min(max(v(vbcm) + 30*(0.5*(v(outp) + v(outn)) - vcm), 0), vdd)'
 lcmc cmcdc cmc 1G
 
 * Each booster's outputs are tied together for DC only, so the operating point

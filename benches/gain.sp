@@ -27,9 +27,10 @@ xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 * ------------------------------------------------------------------------------
 * The differential fixture moves the input until the output difference equals
 * vlevel, and the common-mode fixture drives CMC from VBCM plus the output
-* common-mode error, as the switched-capacitor CMFB does. Both act through
-* 1 GH inductors, so at 1 Hz the core runs open loop with the AC input applied
-* through the 1 F capacitors.
+* common-mode error, as the switched-capacitor CMFB does, within the supplies
+* so that a solution with the outputs at a rail stays in the models' range.
+* Both act through 1 GH inductors, so at 1 Hz the core runs open loop with the
+* AC input applied through the 1 F capacitors.
 vlevel level 0 dc 0
 eerr err 0 vol='v(outp) - v(outn) - v(level)'
 edcp dcp 0 vol='v(vcmi) - 0.5*v(err)'
@@ -40,7 +41,7 @@ cacp inp acp 1
 cacn inn acn 1
 vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
-ecmc cmcdc 0 vol='v(vbcm) + 1000*(0.5*(v(outp) + v(outn)) - vcm)'
+ecmc cmcdc 0 vol='min(max(v(vbcm) + 30*(0.5*(v(outp) + v(outn)) - vcm), 0), vdd)'
 lcmc cmcdc cmc 1G
 
 * ------------------------------------------------------------------------------
