@@ -25,8 +25,11 @@ schematic netlists (no layout exists yet).
        16 kohm at 1.0 V at ss_n40, so the top-plate and upper-range switches
        barely conduct and the top-plate error carries from sample to sample.
      - blocker
-     - Every switch is a tgsw of nfet_01v8_lvt and pfet_01v8_lvt. The track
-       budget carries Rtop times 0.6 pF with Rtop under 2 kohm.
+     - Every switch is a tgsw of nfet_01v8_lvt (10/0.15 um) and
+       pfet_01v8_lvt (20/0.35 um, the shortest length the kit models for that
+       device). The track budget carries Rtop times 0.6 pF with Rtop under
+       2 kohm. The recorded sweep gives 1.17 kohm at 0.85 V and 0.73 kohm at
+       1.0 V (schematic, ss_n40).
      - function row at ss_n40; ``make tgsw-sweep`` records the on-resistance
        from 0.6 to 1.1 V at ss_n40 in doc/records/tgsw_ron_ss_n40.txt.
    * - R2
