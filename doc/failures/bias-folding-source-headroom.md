@@ -20,3 +20,5 @@ SPP and SPN at 1.47 V and VCP at 0.81 V. At ss_85 the cascode sources sit at
 1.29 V, and the PMOS cascode still enters triode at an output of 1.10 V there,
 which costs about 15 dB at the two outer levels of the gain bench (82.0 dB).
 That corner is not closed yet.
+
+All figures in this note come from the schematic netlists.

@@ -20,3 +20,5 @@ transconductance and the smaller drain capacitance on the folding node moved
 the crossover to 280 MHz, which is still above the main loop's bandwidth
 (about 130 MHz), and the margin rose to 55 degrees at tt, 58 degrees at ss_n40
 and 53 degrees at ff_n40.
+
+All figures in this note come from the schematic netlists.

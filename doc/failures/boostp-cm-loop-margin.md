@@ -18,3 +18,5 @@ The four sense and reference devices were reduced to W/L = 1/1, which lowers
 the common-mode loop gain and its crossover to 74 MHz without touching the
 diode node. The margin is now 50 degrees at tt, 65 degrees at ss_n40 and
 48 degrees at ff_n40.
+
+All figures in this note come from the schematic netlists.

@@ -107,3 +107,5 @@ than another sizing alone.
 
 The gain bench's common-mode fixture now has a gain of 30 and stays within the
 supplies, as the limited copy above did.
+
+All figures in this note come from the schematic netlists.

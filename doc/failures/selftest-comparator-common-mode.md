@@ -22,3 +22,5 @@ passed from 0.8 V up.
 
 Cr and Cc are both 75 fF, so each clock removes about half of the
 common-mode error and the total CMFB load in hold stays at 150 fF per side.
+
+All figures in this note come from the schematic netlists.
