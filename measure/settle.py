@@ -13,13 +13,12 @@ FULL_SCALE = 1.0
 
 def extended_holds(time, phase, threshold, least):
     """(start, end) of each hold phase longer than least seconds."""
-    starts = crossings(time, phase, threshold, True)
+    ends = crossings(time, phase, threshold, False)
     holds = []
-    for start in starts:
-        ends = crossings(time, phase, threshold, False)
-        ends = ends[ends > start]
-        if len(ends) and ends[0] - start >= least:
-            holds.append((start, ends[0]))
+    for start in crossings(time, phase, threshold, True):
+        later = ends[ends > start]
+        if len(later) and later[0] - start >= least:
+            holds.append((start, later[0]))
     return holds
 
 

@@ -39,8 +39,9 @@ xclk    VDDD VSSD CLK sel0 sel1 holdx ph1 ph1b ph1e ph1eb ph2 ph2b cmpck
 * Reference tap decoupling
 * ------------------------------------------------------------------------------
 
-* The taps come from a 1 kohm ladder. About 1.8 pF on each keeps the kick of a
-* 0.6 pF sampling load under 0.1 of the step and recovers in 3 ns.
+* The taps come from a 1 kohm ladder. About 1.8 pF on each holds the kick of a
+* 0.6 pF sampling load to a quarter of the step, which the ladder restores with
+* a 2.4 ns time constant, well inside the 25 ns track phase.
 xdcm    VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xdqp    VQP VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xdqn    VQN VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
