@@ -90,4 +90,4 @@ doc/design_review.rst keeps the findings of the plan's review and the runs that 
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints signoff/pending.
 
-One whole `.ci/run` on a clean clone of commit 557359d, with only a read-only copy of the shared folder beside it and an empty HOME, took 976 s of wall time on this 8-core machine with nothing else running. The whole `signoff run` took 967 s of it. The longest single run was the startup bench at ss_n40 (402 s, a 2.5 us transient of the whole IP), followed by the other three startup corners. An earlier whole run of the same benches used about 145 CPU-minutes, so a 2-core machine is expected to need a little over an hour.
+One whole `.ci/run` on a clean clone of commit 5ba40ce, with only a read-only copy of the shared folder beside it and an empty HOME, took 1206 s of wall time on this 8-core machine. The whole `signoff run` took 1190 s of it. The longest single run was the startup bench at ff_n40 (483 s, a 2.5 us transient of the whole IP), followed by the other three startup corners. An earlier clean-clone run of commit 557359d, with identical netlists, took 976 s. An earlier whole run of the same benches used about 145 CPU-minutes, so a 2-core machine is expected to need a little over an hour.
