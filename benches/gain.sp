@@ -41,7 +41,7 @@ cacp inp acp 1
 cacn inn acn 1
 vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
-ecmc cmcdc 0 vol='min(max(v(vbcm) + 30*(0.5*(v(outp) + v(outn)) - vcm), 0), vdd)'
+ecmc cmcdc 0 vol='min(max(v(vbcm) + 100*(0.5*(v(outp) + v(outn)) - vcm), 0), vdd)'
 lcmc cmcdc cmc 1G
 
 * ------------------------------------------------------------------------------

@@ -90,6 +90,15 @@ xhlfn   cfbn OUTN ph2 ph2b VDDA VSSA tgsw
 xrst    OUTP OUTN ph1 ph1b VDDA VSSA tgsw
 
 * ------------------------------------------------------------------------------
+* Output noise capacitor
+* ------------------------------------------------------------------------------
+
+* The differential capacitor narrows the hold-phase noise bandwidth. Across the
+* outputs it counts twice for the differential signal and leaves the common-mode
+* loop alone.
+xcnoise OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1 m=1
+
+* ------------------------------------------------------------------------------
 * Common-mode feedback and route loads to the amplifier
 * ------------------------------------------------------------------------------
 

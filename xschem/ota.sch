@@ -25,84 +25,84 @@ C {opin.sym} -250 320 0 0 {name=p15 lab=SPP}
 C {opin.sym} -250 350 0 0 {name=p16 lab=SPN}
 C {ipin.sym} -400 380 0 0 {name=p17 lab=GPP}
 C {ipin.sym} -400 410 0 0 {name=p18 lab=GPN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=SPN}
 C {lab_pin.sym} 220 30 0 0 {name=l2 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-T {input: 85 uA at gm/Id 17} 245 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 0 0 0 {name=M2 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input: 145 uA at gm/Id 18} 245 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 0 0 0 {name=M2 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 sig_type=std_logic lab=SPP}
 C {lab_pin.sym} 480 30 0 0 {name=l6 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 440 0 0 0 {name=l7 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=VSSA}
-T {input: 85 uA at gm/Id 17} 505 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M3 L=0.5 W=68 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input: 145 uA at gm/Id 18} 505 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M3 L=0.5 W=116 nf=58 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 740 30 0 0 {name=l10 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 700 0 0 0 {name=l11 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-T {tail: 170 uA at gm/Id 15} 765 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M4 L=0.5 W=90 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail: 290 uA, replica fingers} 765 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M4 L=0.5 W=226 nf=113 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 sig_type=std_logic lab=SPN}
 C {lab_pin.sym} 1000 -30 0 0 {name=l14 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 960 0 0 0 {name=l15 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {folding source: 225 uA, 1.3x tail} 1025 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M5 L=0.5 W=90 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {folding source: 380 uA, 1.3x tail} 1025 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M5 L=0.5 W=226 nf=113 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l17 sig_type=std_logic lab=SPP}
 C {lab_pin.sym} 220 170 0 0 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 180 200 0 0 {name=l19 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 200 0 0 {name=l20 sig_type=std_logic lab=VDDA}
-T {folding source: 225 uA, 1.3x tail} 245 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=M6 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {folding source: 380 uA, 1.3x tail} 245 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=M6 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 230 0 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 480 170 0 0 {name=l22 sig_type=std_logic lab=SPP}
 C {lab_pin.sym} 440 200 0 0 {name=l23 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 480 200 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {lvt cascode: gate within boostn range} 505 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M7 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt cascode: 0.15 V vdsat at 1.1 V out} 505 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M7 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 740 170 0 0 {name=l26 sig_type=std_logic lab=SPN}
 C {lab_pin.sym} 700 200 0 0 {name=l27 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 740 200 0 0 {name=l28 sig_type=std_logic lab=VDDA}
-T {lvt cascode: gate within boostn range} 765 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M8 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt cascode: 0.15 V vdsat at 1.1 V out} 765 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M8 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1000 230 0 0 {name=l30 sig_type=std_logic lab=SNP}
 C {lab_pin.sym} 960 200 0 0 {name=l31 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 1000 200 0 0 {name=l32 sig_type=std_logic lab=VSSA}
 T {lvt cascode: gate below 1.2 V} 1025 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M9 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M9 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 220 430 0 0 {name=l34 sig_type=std_logic lab=SNN}
 C {lab_pin.sym} 180 400 0 0 {name=l35 sig_type=std_logic lab=GNN}
 C {lab_pin.sym} 220 400 0 0 {name=l36 sig_type=std_logic lab=VSSA}
 T {lvt cascode: gate below 1.2 V} 245 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M10 L=0.5 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M10 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l37 sig_type=std_logic lab=SNP}
 C {lab_pin.sym} 480 430 0 0 {name=l38 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 440 400 0 0 {name=l39 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 480 400 0 0 {name=l40 sig_type=std_logic lab=VSSA}
-T {fixed sink: 70 uA at gm/Id 15} 505 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11 L=0.5 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed sink: 12 replica fingers, gm/Id 6} 505 435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l41 sig_type=std_logic lab=SNN}
 C {lab_pin.sym} 740 430 0 0 {name=l42 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 700 400 0 0 {name=l43 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 400 0 0 {name=l44 sig_type=std_logic lab=VSSA}
-T {fixed sink: 70 uA at gm/Id 15} 765 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=M12 L=0.5 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed sink: 12 replica fingers, gm/Id 6} 765 435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=M12 L=1 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l45 sig_type=std_logic lab=SNP}
 C {lab_pin.sym} 1000 430 0 0 {name=l46 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 960 400 0 0 {name=l47 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1000 400 0 0 {name=l48 sig_type=std_logic lab=VSSA}
-T {CMC sink: half of 140 uA} 1025 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13 L=0.5 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMC sink: 11 replica fingers} 1025 435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13 L=1 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l49 sig_type=std_logic lab=SNN}
 C {lab_pin.sym} 220 630 0 0 {name=l50 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 180 600 0 0 {name=l51 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 220 600 0 0 {name=l52 sig_type=std_logic lab=VSSA}
-T {CMC sink: half of 140 uA} 245 635 0 0 0.2 0.2 {}
+T {CMC sink: 11 replica fingers} 245 635 0 0 0.2 0.2 {}
 C {capa.sym} 200 900 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 200 870 0 0 {name=l53 sig_type=std_logic lab=SPN}
 C {lab_pin.sym} 200 930 0 0 {name=l54 sig_type=std_logic lab=VSSA}

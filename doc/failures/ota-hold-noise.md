@@ -96,16 +96,36 @@ is lost.
 
 ## Status
 
-Attempt 3 meets the row at tt (218.0 uV), ss_n40 and ss_85 (214.2 uV), and
-misses it at ff_n40 (227.1 uV, with 147.1 uV from the track network). The
-hold network would need about 163 uV at ff_n40, or about 156 uV at tt, where it now
-gives 173.0 and 164.9 uV. The 140 uV share of the plan lies below what the
-input pair and the folding devices can give with Cs and Cf fixed at 0.3 pF,
-so the remaining step needs a narrower noise bandwidth (more load on the
-amplifier, paid for with the settling margin that attempt 3 gained) rather
-than another sizing alone.
+Attempt 3 met the row at tt (218.0 uV), ss_n40 and ss_85 (214.2 uV) but
+missed it at ff_n40 (227.1 uV), and was not taken into the product.
 
-The gain bench's common-mode fixture now has a gain of 30 and stays within the
-supplies, as the limited copy above did.
+## Fix
 
-All figures in this note come from the schematic netlists.
+The core was resized with both levers at once. The noise capacitor and the
+larger currents are paid for with the settling margin and with power, which
+rose from 1.33 to 2.09 mW at tt against 2.4 mW.
+
+| Change                                   | Reason                                         |
+|------------------------------------------|------------------------------------------------|
+| Input pair W/L = 48/0.15 um, 145 uA each | gm/Id 18, more input gm per unit of load gm    |
+| Tail 290 uA, folding sources 380 uA      | current for the larger load, 1.3 times the tail kept |
+| Sinks at L = 1 um, gm/Id 5 to 7          | sink noise per unit of current halved          |
+| Folding sources at gm/Id 9 to 12         | as low as the top of the output range allows   |
+| 0.45 pF MIM capacitor across the outputs | 0.9 pF per side for the differential signal, narrower hold noise bandwidth |
+
+The table below lists the groups of the new hold network at ff_n40 and 85 C
+(noise bench with the points-per-summary contribution run, schematic) at an
+intermediate step with a 0.3 pF capacitor, when the hold network gave 142.3 uV.
+
+| Group                    | Share |
+|--------------------------|------:|
+| Input pair               |  30%  |
+| Current sinks            |  32%  |
+| Folding sources          |  21%  |
+| boostn                   |  11%  |
+| Cascodes and switches    |   6%  |
+
+The noise bench now gives 191.9 uV at tt, 183.5 uV at ss_n40 and ss_85 and
+202.0 uV at ff_n40 (hold network 127.6 to 137.7 uV), against 220 uV, with
+settle at 15.4 ns at ss_85 and the gain at 84.3 dB or more at the four corners
+(`signoff sim` of noise, settle and gain on the schematic netlists).
