@@ -42,7 +42,7 @@ C {capa.sym} 620 1060 0 0 {name=CW14 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 760 1060 0 0 {name=CW15 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 900 1060 0 0 {name=CW16 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 1040 1060 0 0 {name=CW17 m=1 value=5f lvs_ignore=open}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -260 0 0 {name=M5 L=0.5 W=226 nf=113 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -260 0 0 {name=M5 L=0.5 W=224 nf=112 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {folding source: 380 uA, 1.3x tail} 315 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -160 0 0 {name=M6 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt cascode: 0.15 V vdsat at 1.1 V out} 315 -145 0 0 0.2 0.2 {}
@@ -52,7 +52,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 280 80 0 0 {name=M10 L=1 W=12 nf=12 mult=1 ad="'i
 T {fixed sink: 12 replica fingers} 120 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 80 0 1 {name=M12 L=1 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {CMC sink: 11 replica fingers} 330 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -260 0 1 {name=M4 L=0.5 W=226 nf=113 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -260 0 1 {name=M4 L=0.5 W=224 nf=112 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {folding source: 380 uA, 1.3x tail} 960 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -160 0 1 {name=M7 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt cascode: 0.15 V vdsat at 1.1 V out} 960 -145 0 0 0.2 0.2 {}
