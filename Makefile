@@ -16,9 +16,16 @@ LEAVES   := ota boostp boostn cmfb bias tgsw cmp clkgen
 SIM      := $(LEAVES:%=build/xschem/%.spice)
 LVS      := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists seq test unit signoff main tgsw-sweep clean
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN     := ota boostp boostn
+GDS       := $(DRAWN:%=build/layout/%.gds)
+CORE      := signoff/ota_gb.toml
 
-all: netlists seq
+.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep clean
+
+all: netlists fixtures seq layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -38,6 +45,34 @@ build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@
 
+# The bias generator stays a schematic beside the drawn core, so its benches
+# include it as a plain subcircuit.
+fixtures: build/fixture/bias.spice
+
+build/fixture/bias.spice: build/xschem/bias.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	@grep -q '^\.subckt bias ' $@
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout: $(GDS)
+
+# Magic ends a failed script without an error status, so the GDS is removed
+# first and must exist afterwards.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+layout-png: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: doc/plots/layout_png.py $(GDS)
+	$(PYTHON_EXE) doc/plots/layout_png.py $@ $(GDS)
+
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ------------------------------------------------------------------------------
@@ -55,8 +90,12 @@ build/seq/seq.vvp: rtl/seq.sv
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: all unit signoff
 

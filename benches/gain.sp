@@ -47,12 +47,13 @@ lcmc cmcdc cmc 1G
 * ------------------------------------------------------------------------------
 * Five output levels at three common modes
 * ------------------------------------------------------------------------------
-* A booster's margin is the least headroom (|vds| - |vdsat|) of its two load
-* devices, the ones on the rail side of its output: boostp's PMOS loads below
-* VDDA and boostn's NMOS loads above VSSA.
+* A booster's headroom is the least |vds| of its two load devices, the ones on
+* the rail side of its output: boostp's PMOS loads below VDDA and boostn's NMOS
+* loads above VSSA. It is taken from the cascode gate nodes, because an
+* extracted leaf has its devices renumbered and cannot be probed by name.
 .control
 set noaskquit
-save outp outn inp inn xdut.gnp xdut.gnn xdut.gpp xdut.gpn
+save outp outn inp inn vdda xdut.gnp xdut.gnn xdut.gpp xdut.gpn
 set gain_min = 1000
 set ok = 1
 * Output common mode within the function bench's bound of 20 mV around VCM
@@ -70,12 +71,8 @@ foreach lev -0.5 -0.25 0 0.25 0.5
   if vop < 0.579 | vop > 1.121 | von < 0.579 | von > 1.121
     set ok = 0
   end
-  let mbp = abs(@m.xdut.xopen.xboostp.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xboostp.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-  let mbp2 = abs(@m.xdut.xopen.xboostp.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xboostp.xm9.msky130_fd_pr__pfet_01v8[vdsat])
-  let mbn = @m.xdut.xopen.xboostn.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xopen.xboostn.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-  let mbn2 = @m.xdut.xopen.xboostn.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xopen.xboostn.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-  let mbp = 1000*min(mbp, mbp2)
-  let mbn = 1000*min(mbn, mbn2)
+  let mbp = 1000*(v(vdda) - max(v(xdut.gnp), v(xdut.gnn)))
+  let mbn = 1000*min(v(xdut.gpp), v(xdut.gpn))
   let gnp = v(xdut.gnp)
   let gnn = v(xdut.gnn)
   let gpp = v(xdut.gpp)
@@ -86,7 +83,7 @@ foreach lev -0.5 -0.25 0 0.25 0.5
   set s_gpn = "$&gpn"
   set s_mbp = "$&mbp"
   set s_mbn = "$&mbn"
-  echo cm $cm level $lev outp $&vop outn $&von gnp $&gnp gnn $&gnn gpp $&gpp gpn $&gpn margins $&mbp $&mbn
+  echo cm $cm level $lev outp $&vop outn $&von gnp $&gnp gnn $&gnn gpp $&gpp gpn $&gpn headroom $&mbp $&mbn
   ac lin 1 1 1
   let g = real(db(v(outp) - v(outn)) - db(v(inp) - v(inn)))
   echo cm $cm level $lev gain_db $&g
@@ -107,8 +104,8 @@ if $ok > 0
   echo "vgnn = $w_gnn"
   echo "vgpp = $w_gpp"
   echo "vgpn = $w_gpn"
-  echo "margin_gn_mv = $w_mbp"
-  echo "margin_gp_mv = $w_mbn"
+  echo "headroom_gn_mv = $w_mbp"
+  echo "headroom_gp_mv = $w_mbn"
 else
   echo "gain: output levels not reached, no figure"
 end

@@ -39,7 +39,7 @@ schematic netlists (no layout exists yet).
      - PMOS cascodes and the boostp input pair are pfet_01v8_lvt. NMOS cascode
        gates stay under boostp's ceiling.
      - gain row at ss_n40. The gain bench prints the four cascode gate levels
-       (vgnp, vgnn, vgpp, vgpn) and each booster's output margin.
+       (vgnp, vgnn, vgpp, vgpn) and each booster's load headroom.
    * - R3
      - With folding current equal to the tail, a fully steered input pair
        starves one cascode and rails its booster during slewing.
