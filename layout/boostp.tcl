@@ -143,11 +143,18 @@ foreach {region tokens} $rows {
         if {[string index $token 0] ne "-"} {incr chunks($token)}
     }
 }
+# Under L = 0.26 the generator alternates the gate contacts of neighbouring
+# fingers between top and bottom, which the channels below cannot reach, so
+# such a device needs one chunk for every finger.
 foreach name [array names dev] {
-    if {$chunks($name) == 0 || $chunks($name) > [lindex $dev($name) 3]} {
-        error "$name has $chunks($name) chunks for [lindex $dev($name) 3] fingers"
+    lassign $dev($name) kind w l nf
+    if {$chunks($name) == 0 || $chunks($name) > $nf} {
+        error "$name has $chunks($name) chunks for $nf fingers"
     }
-    set fingers_left($name) [lindex $dev($name) 3]
+    if {$l < 0.26 && $chunks($name) != $nf} {
+        error "$name at L = $l needs $nf chunks, one for each finger"
+    }
+    set fingers_left($name) $nf
 }
 
 # ------------------------------------------------------------------------------
