@@ -49,7 +49,7 @@ The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending.
 
 ## 2. Use
 
-Two commands cover normal work. The first builds the netlists and the sequencer and runs the whole circuit at the typical corner, printing its figures. The second passes the tests: the measurement scripts' unit tests, then `signoff run` on the configuration.
+Two commands cover normal work. The first builds the netlists and the sequencer and runs the whole circuit at the typical corner, printing its figures. The second passes the tests: the measurement scripts' unit tests, then `signoff run` on both configurations, signoff/ota_gb.toml for the drawn core and signoff/keen-hold.toml for the whole IP.
 
 ```
 make main
@@ -77,6 +77,8 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 | ota_gb | spice/ota_gb.spice | the OTA with both boosters and the route loads between them |
 | keen_hold | spice/keen_hold.spice | the whole IP: the stage around the amplifier, ota_gb and the sequencer |
 | seq | rtl/seq.sv | self-test sequencer, co-simulated in ngspice through d_cosim (spice/seq_io.spice) |
+
+ota, boostp and boostn are also drawn, by the Magic scripts in layout/ (doc/layout.md). `make layout` writes their GDS to build/layout, and every bench simulates them from their extracted layouts.
 
 ## 4. Benches
 
