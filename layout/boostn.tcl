@@ -12,22 +12,22 @@ set cell boostn
 
 #         kind  W     L     nf    drain  gate  source
 set devices {
-    M1    nfet  16    0.5   8     TAIL   VBN   VSSA
-    M2    nfet  4     1     2     FP     SPP   TAIL
-    M3    nfet  4     1     2     FN     SPN   TAIL
-    M4    pfet  12    0.5   6     FP     VBP   VDDA
-    M5    pfet  12    0.5   6     FN     VBP   VDDA
-    M6    plvt  4     0.5   1     GPP    VCP   FP
-    M7    plvt  4     0.5   1     GPN    VCP   FN
+    M1    nfet  4     1     4     TAIL   VBN   VSSA
+    M2    nfet  16    1     8     FP     SPP   TAIL
+    M3    nfet  16    1     8     FN     SPN   TAIL
+    M4    pfet  22    0.5   11    FP     VBP   VDDA
+    M5    pfet  22    0.5   11    FN     VBP   VDDA
+    M6    plvt  12    0.5   2     GPP    VCP   FP
+    M7    plvt  12    0.5   2     GPN    VCP   FN
     M8    nfet  2     1     1     GPP    CMI   VSSA
     M9    nfet  2     1     1     GPN    CMI   VSSA
-    M10   plvt  4     0.5   1     VSSA   GPP   CA
-    M11   plvt  4     0.5   1     CMO    VCP   CA
-    M12   plvt  4     0.5   1     VSSA   GPN   CB
-    M13   plvt  4     0.5   1     CMO    VCP   CB
-    M14   pfet  2     0.5   1     CA     VBP   VDDA
-    M15   pfet  2     0.5   1     CB     VBP   VDDA
-    M16   nfet  1     1     1     CMO    CMO   VSSA
+    M10   plvt  16    0.5   4     VSSA   GPP   CA
+    M11   plvt  16    0.5   4     CMO    VCP   CA
+    M12   plvt  16    0.5   4     VSSA   GPN   CB
+    M13   plvt  16    0.5   4     CMO    VCP   CB
+    M14   pfet  24    0.5   12    CA     VBP   VDDA
+    M15   pfet  24    0.5   12    CB     VBP   VDDA
+    M16   nfet  4     1     2     CMO    CMO   VSSA
 }
 
 # ------------------------------------------------------------------------------

@@ -12,22 +12,22 @@ set cell boostp
 
 #         kind  W     L     nf    drain  gate  source
 set devices {
-    M1    pfet  16    0.5   8     TAIL   VBP   VDDA
+    M1    pfet  24    0.5   12    TAIL   VBP   VDDA
     M2    plvt  8     0.5   2     FP     SNP   TAIL
     M3    plvt  8     0.5   2     FN     SNN   TAIL
-    M4    nfet  12    0.5   6     FP     VBN   VSSA
-    M5    nfet  12    0.5   6     FN     VBN   VSSA
+    M4    nfet  3     1     3     FP     VBN   VSSA
+    M5    nfet  3     1     3     FN     VBN   VSSA
     M6    nlvt  2     0.5   1     GNP    VCN   FP
     M7    nlvt  2     0.5   1     GNN    VCN   FN
     M8    pfet  4     1     2     GNP    CMI   VDDA
     M9    pfet  4     1     2     GNN    CMI   VDDA
-    M10   nlvt  1     1     1     VDDA   GNP   CA
-    M11   nlvt  1     1     1     CMO    VCN   CA
-    M12   nlvt  1     1     1     VDDA   GNN   CB
-    M13   nlvt  1     1     1     CMO    VCN   CB
-    M14   nfet  2     0.5   1     CA     VBN   VSSA
-    M15   nfet  2     0.5   1     CB     VBN   VSSA
-    M16   pfet  2     1     1     CMO    CMO   VDDA
+    M10   nlvt  4     1     1     VDDA   GNP   CA
+    M11   nlvt  4     1     1     CMO    VCN   CA
+    M12   nlvt  4     1     1     VDDA   GNN   CB
+    M13   nlvt  4     1     1     CMO    VCN   CB
+    M14   nfet  2     1     2     CA     VBN   VSSA
+    M15   nfet  2     1     2     CB     VBN   VSSA
+    M16   pfet  8     1     2     CMO    CMO   VDDA
 }
 
 # ------------------------------------------------------------------------------

@@ -12,19 +12,19 @@ set cell ota
 
 #         kind  W     L     nf    drain  gate  source
 set devices {
-    M1    nlvt  24    0.3   4     SPN    INP   TAIL
-    M2    nlvt  24    0.3   4     SPP    INN   TAIL
-    M3    nfet  68    0.5   34    TAIL   VBT   VSSA
-    M4    pfet  90    0.5   45    SPN    VBP   VDDA
-    M5    pfet  90    0.5   45    SPP    VBP   VDDA
-    M6    plvt  60    0.5   6     OUTP   GPP   SPP
-    M7    plvt  60    0.5   6     OUTN   GPN   SPN
-    M8    nlvt  30    0.5   6     OUTP   GNP   SNP
-    M9    nlvt  30    0.5   6     OUTN   GNN   SNN
-    M10   nfet  28    0.5   14    SNP    VBN   VSSA
-    M11   nfet  28    0.5   14    SNN    VBN   VSSA
-    M12   nfet  28    0.5   14    SNP    CMC   VSSA
-    M13   nfet  28    0.5   14    SNN    CMC   VSSA
+    M1    nlvt  48    0.15  8     SPN    INP   TAIL
+    M2    nlvt  48    0.15  8     SPP    INN   TAIL
+    M3    nfet  116   0.5   58    TAIL   VBT   VSSA
+    M4    pfet  224   0.5   112   SPN    VBP   VDDA
+    M5    pfet  224   0.5   112   SPP    VBP   VDDA
+    M6    plvt  240   0.5   24    OUTP   GPP   SPP
+    M7    plvt  240   0.5   24    OUTN   GPN   SPN
+    M8    nlvt  48    0.5   8     OUTP   GNP   SNP
+    M9    nlvt  48    0.5   8     OUTN   GNN   SNN
+    M10   nfet  12    1     12    SNP    VBN   VSSA
+    M11   nfet  12    1     12    SNN    VBN   VSSA
+    M12   nfet  11    1     11    SNP    CMC   VSSA
+    M13   nfet  11    1     11    SNN    CMC   VSSA
 }
 
 # ------------------------------------------------------------------------------
@@ -43,8 +43,8 @@ set rows {
     n {-M8 M8 M9 M9 M8 -M8}
     n {-M10 M10 M11 M12 M13 -M10}
     n {-M10 M13 M12 M11 M10 -M10}
-    n {-M1 M1 M2 M2 M1 -M1}
-    n {-M1 M2 M1 M1 M2 -M1}
+    n {-M1 M1 M2 M2 M1 M1 M2 M2 M1 -M1}
+    n {-M1 M2 M1 M1 M2 M2 M1 M1 M2 -M1}
     n {-M3 M3 M3 -M3}
 }
 
