@@ -16,7 +16,7 @@ LEAVES   := ota boostp boostn cmfb bias tgsw cmp clkgen
 SIM      := $(LEAVES:%=build/xschem/%.spice)
 LVS      := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists seq test unit signoff main tgsw-sweep clean
+.PHONY: all netlists seq test unit signoff main tgsw-sweep size-ota clean
 
 all: netlists seq
 
@@ -74,6 +74,22 @@ tgsw-sweep: build/xschem/tgsw.spice
 	@mkdir -p build/sweep doc/records
 	signoff sim $(CONFIG) tgsw_ron --corner ss_n40 --out build/sweep/tgsw > build/sweep/tgsw_ron.txt
 	{ echo "# make tgsw-sweep CONFIG=$(CONFIG)"; cat build/sweep/tgsw_ron.txt; } > doc/records/tgsw_ron_ss_n40.txt
+
+# ------------------------------------------------------------------------------
+# Sizing of the gain-boosted core
+# ------------------------------------------------------------------------------
+
+# The record is written whether the search succeeds or fails, and its first
+# line names the command. The budget counts cost evaluations.
+BUDGET  ?= 480
+WORKERS ?= 8
+SEED    ?= 1
+
+size-ota: $(SIM)
+	@mkdir -p build/size doc/records
+	$(PYTHON) size/size_ota.py --grid size/grid.txt --spec size/spec.txt --config $(CONFIG) \
+		--budget $(BUDGET) --workers $(WORKERS) --seed $(SEED) --record doc/records/size_ota.txt \
+		--command "make size-ota BUDGET=$(BUDGET) WORKERS=$(WORKERS) SEED=$(SEED)"
 
 clean:
 	rm -rf build

@@ -82,11 +82,34 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 
 Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the switch on-resistance at ss_n40 in doc/records/.
 
-## 5. Documents
+## 5. Sizing
+
+`make size-ota` proposes sizes for ota, boostp and boostn on a discrete grid, with the method of "Design Automation of High-Performance Operational Amplifiers" (sections 2 and 3): a weighted sum of squared normalised misses as the cost, adaptive simulated annealing over the grid, then a Hooke and Jeeves pattern search from the annealing's best point. It changes no schematic. The proposal, the cost after each stage and the figures at each corner go to doc/records/size_ota.txt, and a run that fails writes its error there instead.
+
+```
+make netlists
+make size-ota                      # 480 evaluations, 8 workers, seed 1
+make size-ota BUDGET=120 WORKERS=3
+```
+
+size/grid.txt lists the sizes open to the search, one line each as `cell.device.size = (min, max, step)` in um. Devices named on one line share one value, which keeps pairs matched. A line that cannot be read, a device that is not in the netlist, or a range that is not a whole number of steps stops the run. size/spec.txt holds the corners, the noise temperature, the devices whose headroom is checked, and each figure's bound and weight. The table below gives the figures of the cost, each taken at its worst corner.
+
+| Figure | Bench method | Bound |
+|---|---|---|
+| gain_db | gain bench fixture, 1 Hz, OUTP at 1.10 V and OUTN at 0.60 V | ≥ 81 dB |
+| headroom_mv | smallest vds - vdsat of the cascodes and folding devices at that level | ≥ 50 mV |
+| current_ma | OTA and boosters at that level | ≤ 1.1 mA |
+| pm_deg | loop bench, Middlebrook probe through measure/loopgain.py | 65 to 80 deg |
+| tau_ns | 1/(2 pi fc) of the same loop | ≤ 1.9 ns |
+| noise_uv | hold network of the noise bench at 85 C, referred to the input | ≤ 140 uV |
+
+Every run reads the current leaf netlists from build/xschem and writes sized copies and one deck a corner to build/size, with each grid device's size replaced by a parameter and the kit's junction-area formulas kept. A deck holds the hold network of benches/loop.sp on benches/fixtures/stage_env.spice together with the circuit of benches/gain.sp, whose core gets a supply of its own, so changes to those files and to spice/ reach the search without edits. Each worker keeps one ngspice a corner loaded, sets sizes with `alterparam` and `reset`, and starts every operating point from nodesets taken at the schematic sizes. An evaluation stops at the first corner whose figures are missing, or once its cost can no longer be accepted. The search sweeps 10 points a decade, and the figures in the record are rerun at the benches' 20.
+
+## 6. Documents
 
 doc/design_review.rst keeps the findings of the plan's review and the runs that cover them. doc/failures/ holds a short note for each design failure met on the way, with its cause and fix.
 
-## 6. CI
+## 7. CI
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints signoff/pending.
 
