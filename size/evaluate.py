@@ -371,6 +371,12 @@ class Corner:
             if (cell, device) not in models:
                 raise GridError('headroom: no device %s in %s' % (device, cell))
             self.probes.append(headroom_probe(device, paths[cell], models[(cell, device)]))
+        self.fold = []
+        for cell, device in spec.fold or ():
+            if (cell, device) not in models:
+                raise GridError('fold: no device %s in %s' % (device, cell))
+            self.fold.append('abs(@m.xgain.xdut.xopen.%s.%s.m%s[id])'
+                             % (paths[cell], device.lower(), models[(cell, device)]))
 
     def first(self, sizes):
         lines = ['destroy all']
@@ -383,6 +389,8 @@ class Corner:
                   'echo @@vop $&size_vop', 'echo @@von $&size_von', 'echo @@cur $&size_cur']
         for number, probe in enumerate(self.probes):
             lines += ['let size_h = %s' % probe, 'echo @@head%d $&size_h' % number]
+        if self.fold:
+            lines += ['let size_fold = %s/%s' % tuple(self.fold), 'echo @@fold $&size_fold']
         return lines
 
     def rest(self, folder, fine=False):
@@ -439,6 +447,8 @@ class Corner:
                 figures['headroom_mv'] = 1000 * min(heads)
             if 'cur' in found:
                 figures['current_ma'] = 1000 * found['cur']
+            if 'fold' in found:
+                figures['fold_ratio'] = found['fold']
 
         try:
             frequency, tv = loopgain.read_response(os.path.join(folder, 'tv.txt'))

@@ -43,6 +43,7 @@ class Spec:
     corners: list
     noise_temp: float
     headroom: list
+    fold: tuple = None
 
 
 def strip(line):
@@ -114,7 +115,7 @@ def read_grid(path):
 # Specification block
 # ------------------------------------------------------------------------------
 
-FIGURES = ('gain_db', 'tau_ns', 'pm_deg', 'noise_uv', 'headroom_mv', 'current_ma')
+FIGURES = ('gain_db', 'tau_ns', 'pm_deg', 'noise_uv', 'headroom_mv', 'current_ma', 'fold_ratio')
 
 
 def read_spec(path):
@@ -124,7 +125,7 @@ def read_spec(path):
     except OSError as error:
         raise GridError('%s: %s' % (path, error.strerror))
 
-    bounds, corners, headroom = [], None, None
+    bounds, corners, headroom, fold = [], None, None, None
     noise_temp = None
     for number, line in enumerate(lines, 1):
         fields = strip(line).split()
@@ -138,6 +139,8 @@ def read_spec(path):
             noise_temp = to_number(fields[1], where)
         elif head == 'headroom' and len(fields) > 1:
             headroom = [parse_device(item + '.W', where)[:2] for item in fields[1:]]
+        elif head == 'fold' and len(fields) == 3:
+            fold = tuple(parse_device(item + '.W', where)[:2] for item in fields[1:])
         elif head in FIGURES and len(fields) == 4 and fields[1] in ('min', 'max'):
             bound, weight = to_number(fields[2], where), to_number(fields[3], where)
             if bound == 0 or weight <= 0:
@@ -150,7 +153,9 @@ def read_spec(path):
             raise GridError('%s: no %s line' % (path, name))
     if not bounds:
         raise GridError('%s: no bound' % path)
-    return Spec(bounds, corners, noise_temp, headroom)
+    if any(bound.figure == 'fold_ratio' for bound in bounds) and fold is None:
+        raise GridError('%s: a fold_ratio bound needs a fold line' % path)
+    return Spec(bounds, corners, noise_temp, headroom, fold)
 
 
 def to_number(text, where):

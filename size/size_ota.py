@@ -19,7 +19,7 @@ import grid  # noqa: E402
 import search  # noqa: E402
 
 ROOT = evaluate.ROOT
-SHOWN = ('gain_db', 'headroom_mv', 'current_ma', 'pm_deg', 'fc_mhz', 'tau_ns', 'noise_uv')
+SHOWN = ('gain_db', 'headroom_mv', 'current_ma', 'fold_ratio', 'pm_deg', 'fc_mhz', 'tau_ns', 'noise_uv')
 
 
 def arguments(argv):

@@ -100,6 +100,17 @@ def test_spec_fields(tmp_path):
         [('gain_db', 'min', 81, 100), ('pm_deg', 'max', 80, 10)]
 
 
+def test_fold_line(tmp_path):
+    text = SPEC.replace('headroom', 'fold ota.XM4 ota.XM3\nheadroom') + 'fold_ratio min 1.3 100\n'
+    spec = grid.read_spec(write(tmp_path, text, 'spec.txt'))
+    assert spec.fold == (('ota', 'XM4'), ('ota', 'XM3'))
+
+
+def test_fold_bound_without_fold_line_fails(tmp_path):
+    with pytest.raises(grid.GridError, match='fold line'):
+        grid.read_spec(write(tmp_path, SPEC + 'fold_ratio min 1.3 100\n', 'spec.txt'))
+
+
 @pytest.mark.parametrize('old, new', [
     ('gain_db  min 81  100', 'gain_db  above 81  100'),
     ('gain_db  min 81  100', 'gain_db  min 81'),
