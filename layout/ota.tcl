@@ -15,14 +15,14 @@ set devices {
     M1    nlvt  48    0.15  8     SPN    INP   TAIL
     M2    nlvt  48    0.15  8     SPP    INN   TAIL
     M3    nfet  116   0.5   58    TAIL   VBT   VSSA
-    M4    pfet  224   0.5   112   SPN    VBP   VDDA
-    M5    pfet  224   0.5   112   SPP    VBP   VDDA
+    M4    pfet  240   0.5   120   SPN    VBP   VDDA
+    M5    pfet  240   0.5   120   SPP    VBP   VDDA
     M6    plvt  240   0.5   24    OUTP   GPP   SPP
     M7    plvt  240   0.5   24    OUTN   GPN   SPN
     M8    nlvt  48    0.5   8     OUTP   GNP   SNP
     M9    nlvt  48    0.5   8     OUTN   GNN   SNN
-    M10   nfet  12    1     12    SNP    VBN   VSSA
-    M11   nfet  12    1     12    SNN    VBN   VSSA
+    M10   nfet  14    1     14    SNP    VBN   VSSA
+    M11   nfet  14    1     14    SNN    VBN   VSSA
     M12   nfet  11    1     11    SNP    CMC   VSSA
     M13   nfet  11    1     11    SNN    CMC   VSSA
 }
