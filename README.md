@@ -107,6 +107,8 @@ size/grid.txt lists the sizes open to the search, one line each as `cell.device.
 
 Every run reads the current leaf netlists from build/xschem and writes sized copies and one deck a corner to build/size, with each grid device's size replaced by a parameter and the kit's junction-area formulas kept. A deck holds the hold network of benches/loop.sp on benches/fixtures/stage_env.spice together with the circuit of benches/gain.sp, whose core gets a supply of its own, so changes to those files and to spice/ reach the search without edits. Each worker keeps one ngspice a corner loaded, sets sizes with `alterparam` and `reset`, and starts every operating point from nodesets taken at the schematic sizes. An evaluation stops at the first corner whose figures are missing, or once its cost can no longer be accepted. The search sweeps 10 points a decade, and the figures in the record are rerun at the benches' 20.
 
+The committed record is from the schematic as it stands. Its proposal was not taken into the schematics. It lowers the settling time constant at ss_85 from 2.31 to 1.93 ns with wider input devices, more tail current and wider folding sources, but raises the hold noise at ff_n40 from 139.6 to 149.1 uV and the core current by 0.11 mA. The schematic keeps its noise margin instead (the noise row is the tighter of the two, with settling at 17 ns against 20 ns extracted), so the record's cost of 0.48 for the schematic is almost all the 1.9 ns target on tau at ss_85, which is a design aim and not a row.
+
 ## 6. Documents
 
 doc/design_review.rst keeps the findings of the plan's review and the runs that cover them. doc/failures/ holds a short note for each design failure met on the way, with its cause and fix.
