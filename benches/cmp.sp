@@ -7,13 +7,14 @@ cmp -- test comparator decision time and sign at 5 mV overdrive
 .param dpos={2*vquarter + vover} dneg={2*vquarter - vover} dstart={2*vquarter - 20m}
 
 * ------------------------------------------------------------------------------
-* Supply and clock
+* Supplies and clock
 * ------------------------------------------------------------------------------
 
 vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
 
-* Rising edges at 20, 70, 120, 170 and 220 ns
-vck ck_s 0 pulse(0 {vdd} 20n 0.3n 0.3n 24.7n 50n)
+* CMPCK comes from clkgen on VDDD. Rising edges at 20, 70, 120, 170 and 220 ns.
+vck ck_s 0 pulse(0 {vddd} 20n 0.3n 0.3n 24.7n 50n)
 rck ck_s ck 100
 
 * ------------------------------------------------------------------------------
@@ -48,7 +49,7 @@ xdut inp inn refp refn ck q qb vdda 0 cmp
 xcq  q  0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
-.save v(vdda) v(ck) v(q) v(qb) v(inp) v(inn) v(refp) v(refn)
+.save i(vvdda) v(vdda) v(vddd) v(ck) v(q) v(qb) v(inp) v(inn) v(refp) v(refn)
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -58,7 +59,9 @@ xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 tran 20p 240n
 
 meas tran supply find v(vdda) at=1n
+meas tran logic find v(vddd) at=1n
 let half = 0.5*supply
+let half_ck = 0.5*logic
 
 * Q after each decision: low, high, low, high, low. A failed measure keeps
 * its old value, so each one is preset to an impossible level first.
@@ -85,8 +88,8 @@ let index = 0
 foreach window 65n 115n 165n 215n
   let q_delay = -100
   let qb_delay = -100
-  meas tran q_delay trig v(ck) val=$&half rise=1 td=$window targ v(q) val=$&half cross=1 td=$window
-  meas tran qb_delay trig v(ck) val=$&half rise=1 td=$window targ v(qb) val=$&half cross=1 td=$window
+  meas tran q_delay trig v(ck) val=$&half_ck rise=1 td=$window targ v(q) val=$&half cross=1 td=$window
+  meas tran qb_delay trig v(ck) val=$&half_ck rise=1 td=$window targ v(qb) val=$&half cross=1 td=$window
   let delays[index] = q_delay
   let delays[index + 1] = qb_delay
   let index = index + 2
@@ -94,6 +97,20 @@ end
 let tdec_ns = vecmax(delays)*1e9
 if vecmin(delays) gt 0
   echo "tdec_ns = $&tdec_ns"
+end
+
+* VDDA current once the latch has decided, 5 to 20 ns after each CK rise
+let currents = vector(4)
+let index = 0
+foreach start 75n 125n 175n 225n
+  let window_current = 1
+  meas tran window_current avg i(vvdda) from=$start to=$start+15n
+  let currents[index] = -window_current
+  let index = index + 1
+end
+let ieval_ua = vecmax(currents)*1e6
+if vecmin(currents) gt -1e-6
+  echo "ieval_ua = $&ieval_ua"
 end
 .endc
 
