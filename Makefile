@@ -12,11 +12,11 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 PYTHON   ?= python3
 CONFIG   := signoff/keen-hold.toml
 
-LEAVES   := ota boostp boostn cmfb bias tgsw cmp clkgen
+LEAVES   := ota boostp boostn cmfb bias tgsw tgsw_input tgsw_level cmp clkgen
 SIM      := $(LEAVES:%=build/xschem/%.spice)
 LVS      := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists seq test unit signoff main tgsw-sweep clean
+.PHONY: all netlists seq test unit signoff main tgsw-sweep crossings clean
 
 all: netlists seq
 
@@ -74,6 +74,11 @@ tgsw-sweep: build/xschem/tgsw.spice
 	@mkdir -p build/sweep doc/records
 	signoff sim $(CONFIG) tgsw_ron --corner ss_n40 --out build/sweep/tgsw > build/sweep/tgsw_ron.txt
 	{ echo "# make tgsw-sweep CONFIG=$(CONFIG)"; cat build/sweep/tgsw_ron.txt; } > doc/records/tgsw_ron_ss_n40.txt
+
+# Outside CI. Each block's shortest bench runs once at each range crossing of
+# crossings/crossings.toml, two at a time, and the record lists the misses.
+crossings: all
+	crossings/run.sh
 
 clean:
 	rm -rf build

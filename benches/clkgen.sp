@@ -27,65 +27,74 @@ rsel1 sel1_src sel1 100
 * Clock generator
 * ------------------------------------------------------------------------------
 xdut vddd 0 clk sel0 sel1 holdx ph1 ph1b ph1e ph1eb ph2 ph2b cmpck
-+    seli selib selz selzb selp selpb selm selmb clkgen
++    ph1i ph1ib ph1z ph1zb ph1p ph1pb ph1m ph1mb clkgen
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* eight switches on each main phase pair
-xs1a mid mid ph1 ph1b vdda 0 tgsw
-xs1b mid mid ph1 ph1b vdda 0 tgsw
-xs1c mid mid ph1 ph1b vdda 0 tgsw
-xs1d mid mid ph1 ph1b vdda 0 tgsw
-xs1e mid mid ph1 ph1b vdda 0 tgsw
-xs1f mid mid ph1 ph1b vdda 0 tgsw
-xs1g mid mid ph1 ph1b vdda 0 tgsw
-xs1h mid mid ph1 ph1b vdda 0 tgsw
+* CMFB switches on both main phases
+xcmfb mid mid mid mid mid ph1 ph1b ph2 ph2b vdda 0 cmfb
+
+* output reset
+xs1 mid mid ph1 ph1b vdda 0 tgsw
+
+* four hold switches
 xs2a mid mid ph2 ph2b vdda 0 tgsw
 xs2b mid mid ph2 ph2b vdda 0 tgsw
 xs2c mid mid ph2 ph2b vdda 0 tgsw
 xs2d mid mid ph2 ph2b vdda 0 tgsw
-xs2e mid mid ph2 ph2b vdda 0 tgsw
-xs2f mid mid ph2 ph2b vdda 0 tgsw
-xs2g mid mid ph2 ph2b vdda 0 tgsw
-xs2h mid mid ph2 ph2b vdda 0 tgsw
 
 * top-plate switches
 xs1ea mid mid ph1e ph1eb vdda 0 tgsw
 xs1eb mid mid ph1e ph1eb vdda 0 tgsw
 
-* selector, one switch per side for each input choice
-xsia mid mid seli selib vdda 0 tgsw
-xsib mid mid seli selib vdda 0 tgsw
-xsza mid mid selz selzb vdda 0 tgsw
-xszb mid mid selz selzb vdda 0 tgsw
-xspa mid mid selp selpb vdda 0 tgsw
-xspb mid mid selp selpb vdda 0 tgsw
-xsma mid mid selm selmb vdda 0 tgsw
-xsmb mid mid selm selmb vdda 0 tgsw
+* four bottom-plate gates on each sampling phase
+xsia mid mid ph1i ph1ib vdda 0 tgsw_input
+xsib mid mid ph1i ph1ib vdda 0 tgsw_input
+xsic mid mid ph1i ph1ib vdda 0 tgsw_input
+xsid mid mid ph1i ph1ib vdda 0 tgsw_input
+xsza mid mid ph1z ph1zb vdda 0 tgsw_level
+xszb mid mid ph1z ph1zb vdda 0 tgsw_level
+xszc mid mid ph1z ph1zb vdda 0 tgsw_level
+xszd mid mid ph1z ph1zb vdda 0 tgsw_level
+xspa mid mid ph1p ph1pb vdda 0 tgsw_level
+xspb mid mid ph1p ph1pb vdda 0 tgsw_level
+xspc mid mid ph1p ph1pb vdda 0 tgsw_level
+xspd mid mid ph1p ph1pb vdda 0 tgsw_level
+xsma mid mid ph1m ph1mb vdda 0 tgsw_level
+xsmb mid mid ph1m ph1mb vdda 0 tgsw_level
+xsmc mid mid ph1m ph1mb vdda 0 tgsw_level
+xsmd mid mid ph1m ph1mb vdda 0 tgsw_level
 
-* two comparator clock inputs, 25 fF each
-xcc1 cmpck 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
-xcc2 cmpck 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+* level shifter into VDDA and two comparator clock inputs, 25 fF each
+xshift cmpck vddd 0 vdda vdda cmpcka sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4
+xcc1 cmpcka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xcc2 cmpcka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 
-.save v(clk) v(holdx) v(ph1) v(ph1b) v(ph1e) v(ph2) v(ph2b) v(cmpck) i(vddd)
-.save v(seli) v(selib) v(selz) v(selzb) v(selp) v(selpb) v(selm) v(selmb)
+.save v(clk) v(holdx) v(ph1) v(ph1b) v(ph1e) v(ph2) v(ph2b) v(cmpck) v(cmpcka) i(vddd)
+.save v(ph1i) v(ph1ib) v(ph1z) v(ph1zb) v(ph1p) v(ph1pb) v(ph1m) v(ph1mb)
 
 .tran 50p 500n
 
 * ------------------------------------------------------------------------------
-* Gaps and lead, third period
+* Gaps and lead, third period, SEL = 00
 * ------------------------------------------------------------------------------
-.meas tran ph1e_fall when v(ph1e)='vddd/2' fall=1 td=120n
-.meas tran ph1_fall  when v(ph1)='vddd/2'  fall=1 td=120n
-.meas tran ph2_rise  when v(ph2)='vddd/2'  rise=1 td=120n
-.meas tran ph2_fall  when v(ph2)='vddd/2'  fall=1 td=150n
-.meas tran ph1_rise  when v(ph1)='vddd/2'  rise=1 td=150n
-.meas tran gap_fall_ns param='(ph2_rise - ph1_fall) * 1e9'
-.meas tran gap_rise_ns param='(ph1_rise - ph2_fall) * 1e9'
+* The track side of each gap is the later (or earlier) of PH1, PH1I and the
+* heavily loaded PH1IB.
+.meas tran ph1e_fall when v(ph1e)='vddd/2'  fall=1 td=120n
+.meas tran ph1_fall  when v(ph1)='vddd/2'   fall=1 td=120n
+.meas tran ph1i_fall when v(ph1i)='vddd/2'  fall=1 td=120n
+.meas tran ph1ib_up  when v(ph1ib)='vddd/2' rise=1 td=120n
+.meas tran ph2_rise  when v(ph2)='vddd/2'   rise=1 td=120n
+.meas tran ph2_fall  when v(ph2)='vddd/2'   fall=1 td=150n
+.meas tran ph1_rise  when v(ph1)='vddd/2'   rise=1 td=150n
+.meas tran ph1i_rise when v(ph1i)='vddd/2'  rise=1 td=150n
+.meas tran ph1ib_dn  when v(ph1ib)='vddd/2' fall=1 td=150n
+.meas tran gap_fall_ns param='(ph2_rise - max(ph1_fall, max(ph1i_fall, ph1ib_up))) * 1e9'
+.meas tran gap_rise_ns param='(min(ph1_rise, min(ph1i_rise, ph1ib_dn)) - ph2_fall) * 1e9'
 .meas tran gap_ns      param='min(gap_fall_ns, gap_rise_ns)'
 .meas tran gap_max_ns  param='max(gap_fall_ns, gap_rise_ns)'
-.meas tran lead_ns     param='(ph1_fall - ph1e_fall) * 1e9'
+.meas tran lead_ns     param='(min(ph1_fall, ph1i_fall) - ph1e_fall) * 1e9'
 
 * ------------------------------------------------------------------------------
 * Skipped track phase
@@ -93,34 +102,62 @@ xcc2 cmpck 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 * The rise at 260 ns must clock the comparators and leave PH2 high.
 .meas tran ph1_skip  max v(ph1)   from=258n to=290n
 .meas tran ph1e_skip max v(ph1e)  from=258n to=290n
+.meas tran ph1i_skip max v(ph1i)  from=258n to=290n
 .meas tran ph2_skip  min v(ph2)   from=250n to=290n
 .meas tran cmp_skip  max v(cmpck) from=262n to=284n
 .meas tran cmp_idle  max v(cmpck) from=50n  to=240n
 .meas tran ph1_after max v(ph1)   from=312n to=334n
-.meas tran skip_ok param='(ph1_skip < 0.1*vddd) * (ph1e_skip < 0.1*vddd) * (ph2_skip > 0.9*vddd)
+.meas tran skip_ok param='(ph1_skip < 0.1*vddd) * (ph1e_skip < 0.1*vddd) * (ph1i_skip < 0.1*vddd) * (ph2_skip > 0.9*vddd)
 + * (cmp_skip > 0.9*vddd) * (cmp_idle < 0.1*vddd) * (ph1_after > 0.9*vddd)'
 
 * ------------------------------------------------------------------------------
-* Selector decode, one sample per code
+* Sampling phase decode, one track phase per code and one hold phase
 * ------------------------------------------------------------------------------
-.meas tran i_00  find v(seli)  at=330n
-.meas tran ib_00 find v(selib) at=330n
-.meas tran z_01  find v(selz)  at=380n
-.meas tran zb_01 find v(selzb) at=380n
-.meas tran p_10  find v(selp)  at=430n
-.meas tran pb_10 find v(selpb) at=430n
-.meas tran m_11  find v(selm)  at=480n
-.meas tran mb_11 find v(selmb) at=480n
-.meas tran i_11  find v(seli)  at=480n
-.meas tran z_11  find v(selz)  at=480n
-.meas tran p_11  find v(selp)  at=480n
-.meas tran z_00  find v(selz)  at=330n
-.meas tran p_00  find v(selp)  at=330n
-.meas tran m_00  find v(selm)  at=330n
-.meas tran sel_ok param='(i_00 > 0.9*vddd) * (ib_00 < 0.1*vddd) * (z_01 > 0.9*vddd) * (zb_01 < 0.1*vddd)
-+ * (p_10 > 0.9*vddd) * (pb_10 < 0.1*vddd) * (m_11 > 0.9*vddd) * (mb_11 < 0.1*vddd)
-+ * (i_11 < 0.1*vddd) * (z_11 < 0.1*vddd) * (p_11 < 0.1*vddd)
-+ * (z_00 < 0.1*vddd) * (p_00 < 0.1*vddd) * (m_00 < 0.1*vddd)'
+* In each track phase the selected pair is on and the other three are off.
+.meas tran i_00  find v(ph1i)  at=330n
+.meas tran ib_00 find v(ph1ib) at=330n
+.meas tran z_00  find v(ph1z)  at=330n
+.meas tran zb_00 find v(ph1zb) at=330n
+.meas tran p_00  find v(ph1p)  at=330n
+.meas tran pb_00 find v(ph1pb) at=330n
+.meas tran m_00  find v(ph1m)  at=330n
+.meas tran mb_00 find v(ph1mb) at=330n
+.meas tran i_01  find v(ph1i)  at=380n
+.meas tran ib_01 find v(ph1ib) at=380n
+.meas tran z_01  find v(ph1z)  at=380n
+.meas tran zb_01 find v(ph1zb) at=380n
+.meas tran p_01  find v(ph1p)  at=380n
+.meas tran pb_01 find v(ph1pb) at=380n
+.meas tran m_01  find v(ph1m)  at=380n
+.meas tran mb_01 find v(ph1mb) at=380n
+.meas tran i_10  find v(ph1i)  at=430n
+.meas tran ib_10 find v(ph1ib) at=430n
+.meas tran z_10  find v(ph1z)  at=430n
+.meas tran zb_10 find v(ph1zb) at=430n
+.meas tran p_10  find v(ph1p)  at=430n
+.meas tran pb_10 find v(ph1pb) at=430n
+.meas tran m_10  find v(ph1m)  at=430n
+.meas tran mb_10 find v(ph1mb) at=430n
+.meas tran i_11  find v(ph1i)  at=480n
+.meas tran ib_11 find v(ph1ib) at=480n
+.meas tran z_11  find v(ph1z)  at=480n
+.meas tran zb_11 find v(ph1zb) at=480n
+.meas tran p_11  find v(ph1p)  at=480n
+.meas tran pb_11 find v(ph1pb) at=480n
+.meas tran m_11  find v(ph1m)  at=480n
+.meas tran mb_11 find v(ph1mb) at=480n
+* hold phase with SEL = 01
+.meas tran i_hold find v(ph1i) at=355n
+.meas tran z_hold find v(ph1z) at=355n
+.meas tran p_hold find v(ph1p) at=355n
+.meas tran m_hold find v(ph1m) at=355n
+.meas tran sel_ok param='(i_00 > 0.9*vddd) * (ib_00 < 0.1*vddd) * (z_00 < 0.1*vddd) * (zb_00 > 0.9*vddd) * (p_00 < 0.1*vddd) * (pb_00 > 0.9*vddd)
++ * (m_00 < 0.1*vddd) * (mb_00 > 0.9*vddd) * (i_01 < 0.1*vddd) * (ib_01 > 0.9*vddd) * (z_01 > 0.9*vddd) * (zb_01 < 0.1*vddd)
++ * (p_01 < 0.1*vddd) * (pb_01 > 0.9*vddd) * (m_01 < 0.1*vddd) * (mb_01 > 0.9*vddd) * (i_10 < 0.1*vddd) * (ib_10 > 0.9*vddd)
++ * (z_10 < 0.1*vddd) * (zb_10 > 0.9*vddd) * (p_10 > 0.9*vddd) * (pb_10 < 0.1*vddd) * (m_10 < 0.1*vddd) * (mb_10 > 0.9*vddd)
++ * (i_11 < 0.1*vddd) * (ib_11 > 0.9*vddd) * (z_11 < 0.1*vddd) * (zb_11 > 0.9*vddd) * (p_11 < 0.1*vddd) * (pb_11 > 0.9*vddd)
++ * (m_11 > 0.9*vddd) * (mb_11 < 0.1*vddd) * (i_hold < 0.1*vddd) * (z_hold < 0.1*vddd)
++ * (p_hold < 0.1*vddd) * (m_hold < 0.1*vddd)'
 
 * ------------------------------------------------------------------------------
 * Power from VDDD, three normal periods

@@ -45,7 +45,12 @@ xcrefn refn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * Comparator and loads
 * ------------------------------------------------------------------------------
 
-xdut inp inn refp refn ck q qb vdda 0 cmp
+* CMPCK crosses into VDDA through the kit level shifter, which also drives
+* the second comparator's clock (25 fF)
+xshift ck vddd 0 vdda vdda cka sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4
+xccka  cka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+
+xdut inp inn refp refn cka q qb vdda 0 cmp
 xcq  q  0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 

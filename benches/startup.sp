@@ -24,8 +24,19 @@ rinn    inns inn 100
 
 .save v(outp) v(outn) v(vddd) v(xdut.xstage.ph2)
 
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* The sequencer's event bridges make ngspice cut trtol to 1, which nearly
+* doubles the time points. With a constant input every period repeats the
+* same switching, so the default of 7 moves the settled samples together, by
+* under 0.1 LSB (a sine input needs trtol 1, see sine.sp). The run ends six
+* samples after 2000 ns, so a start-up at the row's limit is still confirmed.
+.option klu xtrtol=7
+
 .control
-tran 0.5n 2500n uic
+tran 0.5n 2260n 0 1n uic
 let vout = v(outp) - v(outn)
 let ph2 = v(xdut.xstage.ph2)/vecmax(v(vddd))
 set wr_singlescale

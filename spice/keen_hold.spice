@@ -33,7 +33,7 @@ xseq    VDDD VSSD CLK RST_N TEST cmph cmpl sel0 sel1 holdx SOUT DONE PASS seq_io
 xbias   VDDA VSSA IBIAS vbt vbn vbp vcn vcp vbcm vcmi bias
 
 xclk    VDDD VSSD CLK sel0 sel1 holdx ph1 ph1b ph1e ph1eb ph2 ph2b cmpck
-+       seli selib selz selzb selp selpb selm selmb clkgen
++       ph1i ph1ib ph1z ph1zb ph1p ph1pb ph1m ph1mb clkgen
 
 * ------------------------------------------------------------------------------
 * Reference tap decoupling
@@ -47,28 +47,35 @@ xdqp    VQP VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xdqn    VQN VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * ------------------------------------------------------------------------------
-* Test-input selector
-* ------------------------------------------------------------------------------
-
-xselip  INP  samp seli selib VDDA VSSA tgsw
-xselzp  VCM  samp selz selzb VDDA VSSA tgsw
-xselpp  VQP  samp selp selpb VDDA VSSA tgsw
-xselmp  VQN  samp selm selmb VDDA VSSA tgsw
-
-xselin  INN  samn seli selib VDDA VSSA tgsw
-xselzn  VCM  samn selz selzb VDDA VSSA tgsw
-xselpn  VQN  samn selp selpb VDDA VSSA tgsw
-xselmn  VQP  samn selm selmb VDDA VSSA tgsw
-
-* ------------------------------------------------------------------------------
 * Sampling network
 * ------------------------------------------------------------------------------
 
-* bottom plates track the input
-xtrsp   samp csbp ph1 ph1b VDDA VSSA tgsw
-xtrfp   samp cfbp ph1 ph1b VDDA VSSA tgsw
-xtrsn   samn csbn ph1 ph1b VDDA VSSA tgsw
-xtrfn   samn cfbn ph1 ph1b VDDA VSSA tgsw
+* Each source has its own bottom-plate gates, driven by PH1 and its select, so
+* the signal passes a single switch. The input gates are sized for a flat
+* on-resistance at ss_n40, and the reference-level gates are small to keep
+* their load off the hold network.
+xinsp   INP  csbp ph1i ph1ib VDDA VSSA tgsw_input
+xinfp   INP  cfbp ph1i ph1ib VDDA VSSA tgsw_input
+xinsn   INN  csbn ph1i ph1ib VDDA VSSA tgsw_input
+xinfn   INN  cfbn ph1i ph1ib VDDA VSSA tgsw_input
+
+* zero level
+xzrsp   VCM  csbp ph1z ph1zb VDDA VSSA tgsw_level
+xzrfp   VCM  cfbp ph1z ph1zb VDDA VSSA tgsw_level
+xzrsn   VCM  csbn ph1z ph1zb VDDA VSSA tgsw_level
+xzrfn   VCM  cfbn ph1z ph1zb VDDA VSSA tgsw_level
+
+* positive step
+xpssp   VQP  csbp ph1p ph1pb VDDA VSSA tgsw_level
+xpsfp   VQP  cfbp ph1p ph1pb VDDA VSSA tgsw_level
+xpssn   VQN  csbn ph1p ph1pb VDDA VSSA tgsw_level
+xpsfn   VQN  cfbn ph1p ph1pb VDDA VSSA tgsw_level
+
+* negative step
+xngsp   VQN  csbp ph1m ph1mb VDDA VSSA tgsw_level
+xngfp   VQN  cfbp ph1m ph1mb VDDA VSSA tgsw_level
+xngsn   VQP  csbn ph1m ph1mb VDDA VSSA tgsw_level
+xngfn   VQP  cfbn ph1m ph1mb VDDA VSSA tgsw_level
 
 * top plates open first
 xtopp   sump vcmi ph1e ph1eb VDDA VSSA tgsw
@@ -106,7 +113,11 @@ croutcm cmc  VSSA 10f
 * Test comparators
 * ------------------------------------------------------------------------------
 
-xcmphi  OUTP OUTN VQP VQN cmpck cmph cmphb VDDA VSSA cmp
-xcmplo  OUTP OUTN VQN VQP cmpck cmpl cmplb VDDA VSSA cmp
+* CMPCK is shifted into VDDA, where the comparators' reset devices have their
+* sources, so they are fully off in evaluation whichever supply is higher.
+xlsck   cmpck VDDD VSSA VDDA VDDA cmpcka sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4
+
+xcmphi  OUTP OUTN VQP VQN cmpcka cmph cmphb VDDA VSSA cmp
+xcmplo  OUTP OUTN VQN VQP cmpcka cmpl cmplb VDDA VSSA cmp
 
 .ends stage

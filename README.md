@@ -3,13 +3,13 @@
 keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130 at 1.8 V and 20 MS/s. It samples a differential input onto 0.3 pF capacitors and holds twice that value on a 0.5 pF load, with each output at 0.85 V ± 0.25 V. The amplifier is a fully differential folded cascode with NMOS inputs whose four cascodes are regulated by two boosters, one with PMOS and one with NMOS inputs. A switched-capacitor loop sets the output common mode. A production self-test applies zero and plus and minus a quarter of full scale, compares the held output with ±FS/4 and shifts out a result word.
 
 ```
- INP,INN ─┐                                                     ┌─ OUTP,OUTN (0.5 pF each)
- VCM ─────┤  test-input   ┌─ PH1 ─ Cs,Cf ─┬─ PH1E ─ VCMI         │
- VQP,VQN ─┤  selector  ───┤               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
-          └──(SEL)        └─ PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
+ INP,INN ─┐  own gates    ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
+ VCM ─────┤  per source,  │               │                      │
+ VQP,VQN ─┤  PH1 AND  ────┘               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
+          └──select          PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
                                                     boostn      ├─ CMFB (PH1 refresh)
  IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ PH1 output reset
- CLK ──── clkgen ── PH1 PH1E PH2 (+ complements), CMPCK, selector controls
+ CLK ──── clkgen ── PH1 PH1E PH2, sampling phases (+ complements), CMPCK (shifted to VDDA)
 ```
 
 ## 1. Results
@@ -72,15 +72,16 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 | bias | xschem/bias.sch | cascode bias, VCMI and VBCM from the 20 µA bench current |
 | cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback |
 | tgsw | xschem/tgsw.sch | lvt transmission gate with half-size dummies |
+| tgsw_input | xschem/tgsw_input.sch | wide-PMOS lvt bottom-plate gate of the signal input, flat on-resistance at ss_n40 |
 | cmp | xschem/cmp.sch | differential-difference StrongARM comparator with set-reset latch |
-| clkgen | xschem/clkgen.sch | non-overlapping phases, early PH1E, gated comparator clock, selector decode (sky130_fd_sc_hd cells) |
+| clkgen | xschem/clkgen.sch | non-overlapping phases, early PH1E, gated comparator clock, one sampling phase per source from PH1 and SEL (sky130_fd_sc_hd cells) |
 | ota_gb | spice/ota_gb.spice | the OTA with both boosters and the route loads between them |
 | keen_hold | spice/keen_hold.spice | the whole IP: the stage around the amplifier, ota_gb and the sequencer |
 | seq | rtl/seq.sv | self-test sequencer, co-simulated in ngspice through d_cosim (spice/seq_io.spice) |
 
 ## 4. Benches
 
-Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the switch on-resistance at ss_n40 in doc/records/.
+Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the switch on-resistance at ss_n40 in doc/records/. The sine bench samples a coherent full-scale sine at 8.125 MHz and reports SINAD. `make crossings`, which CI does not run, runs each block's shortest bench once at the range crossings of crossings/crossings.toml and records the figures and misses in doc/records/crossings.txt.
 
 ## 5. Documents
 

@@ -1,0 +1,36 @@
+# cmp: reset devices partly on when VDDA is above VDDD
+
+## What failed
+
+CMPCK came from clkgen on VDDD and drove the comparators' reset PMOS devices,
+whose sources sit at VDDA. With the bench clock taken from VDDD, the cmp bench
+at ff, 85 C, VDDA = 1.98 V and VDDD = 1.62 V drew 10.1 uA from VDDA through
+each comparator for as long as it evaluated, against 0.40 uA with both
+supplies at 1.98 V. The decision itself still held (0.59 ns, both signs
+correct), so no earlier row saw it.
+
+## Cause
+
+A high CMPCK of 1.62 V leaves the reset devices 0.36 V of gate drive. At ff
+and 85 C that is enough to pull the decided low side of the latch and its
+input node towards VDDA, so the latch fights its own reset devices during the
+whole evaluation.
+
+## Fix
+
+CMPCK passes the kit level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4
+(input on VDDD, output on VDDA) in the stage before it reaches the comparators.
+The cmp bench drives its clock from VDDD through the same cell and prints the
+evaluation current (ieval_ua), held by the project row cmp_eval_current at
+2 uA or less.
+
+## Runs
+
+Bench cmp, schematic, ff_n40 moved to 85 C.
+
+| VDDA | VDDD | Clock path | ieval_ua | tdec_ns |
+|---|---|---|---|---|
+| 1.98 V | 1.98 V | VDDD direct | 0.40 | 0.55 |
+| 1.98 V | 1.62 V | VDDD direct | 10.10 | 0.59 |
+| 1.98 V | 1.62 V | level shifter | 0.40 | 0.78 |
+| 1.62 V | 1.98 V | level shifter | 0.20 | 0.93 |

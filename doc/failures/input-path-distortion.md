@@ -1,0 +1,44 @@
+# Input path: signal-dependent tracking distorts a sine near Nyquist
+
+## What failed
+
+The normal input reached the sampling capacitors through the test-input
+selector gate and then the bottom-plate gate, two lvt transmission gates in
+series into 0.6 pF. A full-scale sine at 8.125 MHz (sine bench, 13 cycles in
+32 periods, 0.5 V peak differential at the output) gave a SINAD of 36.8 dB at
+ss_n40, against the 62 dB that 10 bits need. The function bench applies its
+levels before the track phase and never saw it.
+
+## Cause
+
+At ss_n40 both devices of each gate are weak around mid-supply. One gate
+measured 1.17 kohm at 0.85 V and 0.47 kohm at 0.75 V, so the tracking time
+constant moved with the signal and the sampled value lagged the input by a
+signal-dependent time. The third harmonic dominated, since the two halves of
+the differential input see the sum of a symmetric pair of resistances.
+
+## Fix
+
+The selector is gone from the signal path. Each source (INP, VCM, VQP, VQN)
+has its own bottom-plate gates, driven by a sampling phase that clkgen decodes
+from PH1 and SEL. The input gates are a leaf of their own, tgsw_input, with
+a 200 um pfet_01v8_lvt and a 15 um nfet_01v8_lvt. At ss_n40 the PMOS carries
+most of the range, so one gate is at most 263 ohm from 0.725 to 0.975 V and
+the sum of a symmetric pair moves by 52 ohm (tgsw_ron bench). The reference
+levels use the small gate tgsw_level (at most 4.6 kohm), which keeps its
+load off the hold network. Neither new gate carries dummies, because it opens
+after PH1E has isolated the top plates.
+
+## Runs
+
+Bench sine, schematic, SINAD of the 32 held samples after six settling ones.
+
+| Corner | Selector and gate in series | Own gates per source |
+|---|---|---|
+| ss_n40 | 36.8 dB | 71.8 dB |
+| ss_85 | | 74.5 dB |
+| ff_n40 | | 71.7 dB |
+
+The cost is in clkgen, whose PH1IB drivers carry 0.8 mm of PMOS gate. Its
+power at ff_n40 rose from 122 uW to 145 uW (row at 150 uW), and the longer
+non-overlap gap at ss_n40 from 1.24 ns to 1.42 ns (row at 1.5 ns).
