@@ -12,7 +12,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 PYTHON   ?= python3
 CONFIG   := signoff/keen-hold.toml
 
-LEAVES   := ota boostp boostn cmfb bias tgsw cmp clkgen
+LEAVES   := ota boostp boostn cmfb bias tgsw tgsw_input tgsw_level cmp clkgen
 SIM      := $(LEAVES:%=build/xschem/%.spice)
 LVS      := $(LEAVES:%=build/lvs/%.spice)
 
@@ -23,7 +23,7 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep size-ota clean
+.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep size-ota crossings clean
 
 all: netlists fixtures seq layout
 
@@ -129,6 +129,15 @@ size-ota: $(SIM)
 	$(PYTHON) size/size_ota.py --grid size/grid.txt --spec size/spec.txt --config $(CONFIG) \
 		--budget $(BUDGET) --workers $(WORKERS) --seed $(SEED) --record doc/records/size_ota.txt \
 		--command "make size-ota BUDGET=$(BUDGET) WORKERS=$(WORKERS) SEED=$(SEED)"
+
+# ------------------------------------------------------------------------------
+# Range crossings
+# ------------------------------------------------------------------------------
+
+# Outside CI. Each block's shortest bench runs once at each range crossing of
+# crossings/crossings.toml, two at a time, and the record lists the misses.
+crossings: all
+	crossings/run.sh
 
 clean:
 	rm -rf build
