@@ -34,6 +34,9 @@ benches_of() {
 # Runs, two at a time
 # ------------------------------------------------------------------------------
 
+# With the argument "record" the runs already in build/crossings are only
+# written up again.
+if [ "${1:-}" != record ]; then
 rm -rf "$out"
 mkdir -p "$out"
 for case in $cases; do
@@ -47,6 +50,7 @@ for case in $cases; do
     done
 done
 wait
+fi
 
 # ------------------------------------------------------------------------------
 # Record
@@ -70,15 +74,17 @@ wait
     echo
     echo "## Misses"
     echo
-    misses=$(cat "$out"/*.txt | grep '^row .*, missed' | sed 's/^row \([^,]*\), missed on the schematic: \(.*\) at \(.*\)$/\3: \1 missed, \2/' | sort)
-    failed=$(for file in "$out"/*.txt; do grep -q '^row ' "$file" || basename "$file" .txt; done)
+    misses=$(cat "$out"/*-*.txt | grep '^row [^,]*, \(missed\|not measured\)' \
+             | sed 's/^row \([^,]*\), missed on the schematic: \(.*\) at \(.*\)$/\3: \1 missed, \2/
+                    s/^row \([^,]*\), not measured: 1 of 1 runs gave no value: at \([^,]*\), \(.*\)$/\2: \1 not measured, \3/' | sort)
+    failed=$(for file in "$out"/*-*.txt; do grep -q '^row ' "$file" || basename "$file" .txt; done)
     if [ -z "$misses$failed" ]; then
         echo "None: every row was met at every crossing."
     else
         [ -n "$misses" ] && echo "$misses"
         [ -n "$failed" ] && echo "$failed" | sed 's/$/: did not run, which counts as a miss/'
     fi
-} > "$out/crossings.txt"
+} > "$out.txt"
 
 mkdir -p "$(dirname "$record")"
-cp "$out/crossings.txt" "$record"
+cp "$out.txt" "$record"

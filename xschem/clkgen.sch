@@ -153,12 +153,9 @@ C {lab_pin.sym} 2560 0 0 1 {name=l310 sig_type=std_logic lab=PH1I}
 C {sky130_stdcells/clkinv_4.sym} 2520 100 0 0 {name=xbi VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2480 100 0 0 {name=l311 sig_type=std_logic lab=ph1i_n}
 C {lab_pin.sym} 2560 100 0 1 {name=l312 sig_type=std_logic lab=ph1i_d}
-C {sky130_stdcells/clkinv_16.sym} 2780 100 0 0 {name=xci1 VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_16.sym} 2780 100 0 0 {name=xci VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2740 100 0 0 {name=l313 sig_type=std_logic lab=ph1i_d}
 C {lab_pin.sym} 2820 100 0 1 {name=l314 sig_type=std_logic lab=PH1IB}
-C {sky130_stdcells/clkinv_16.sym} 3020 100 0 0 {name=xci2 VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2980 100 0 0 {name=l315 sig_type=std_logic lab=ph1i_d}
-C {lab_pin.sym} 3060 100 0 1 {name=l316 sig_type=std_logic lab=PH1IB}
 T {four input gates} 2480 145 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 2260 280 0 0 {name=xgz VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2200 260 0 0 {name=l317 sig_type=std_logic lab=ph1_on}
@@ -202,7 +199,7 @@ C {sky130_stdcells/clkinv_1.sym} 2780 940 0 0 {name=xcm VGND=VSSD VNB=VSSD VPB=V
 C {lab_pin.sym} 2740 940 0 0 {name=l342 sig_type=std_logic lab=ph1m_d}
 C {lab_pin.sym} 2820 940 0 1 {name=l343 sig_type=std_logic lab=PH1MB}
 T {four small negative-step gates} 2480 985 0 0 0.2 0.2 {}
-T {Two drivers in parallel carry the 0.8 mm of PMOS gate on PH1IB.} 2740 145 0 0 0.2 0.2 {}
+T {0.52 mm of PMOS gate on PH1IB} 2740 145 0 0 0.2 0.2 {}
 T {wire loads} -40 1340 0 0 0.3 0.3 {}
 C {capa.sym} 0 1400 0 0 {name=cw_clk m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 0 1370 0 0 {name=l155 sig_type=std_logic lab=CLK}

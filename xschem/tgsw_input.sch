@@ -14,13 +14,13 @@ C {ipin.sym} -300 -40 0 0 {name=p4 lab=CKB}
 C {iopin.sym} -300 0 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -300 40 0 0 {name=p6 lab=VSSA}
 T {main pair} 0 -190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -80 0 0 {name=MN L=0.15 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -80 0 0 {name=MN L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 60 -110 0 1 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -80 0 0 {name=l2 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 60 -50 0 1 {name=l3 sig_type=std_logic lab=B}
 C {lab_pin.sym} 60 -80 0 1 {name=l4 sig_type=std_logic lab=VSSA}
 T {carries the lower half of the range} 0 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 80 0 0 {name=MP L=0.35 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 80 0 0 {name=MP L=0.35 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 60 110 0 1 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 80 0 0 {name=l6 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 60 50 0 1 {name=l7 sig_type=std_logic lab=B}

@@ -34,3 +34,15 @@ Bench cmp, schematic, ff_n40 moved to 85 C.
 | 1.98 V | 1.62 V | VDDD direct | 10.10 | 0.59 |
 | 1.98 V | 1.62 V | level shifter | 0.40 | 0.78 |
 | 1.62 V | 1.98 V | level shifter | 0.20 | 0.93 |
+
+The level shifter adds its delay to the decision, which the bench times from
+the VDDD clock. At the four corners of the specification tdec_ns is 0.98 ns
+(tt), 1.51 ns (ss_n40), 1.37 ns (ss_85) and 0.73 ns (ff_n40), against 2 ns.
+
+## Open
+
+At ss devices with low passives (-40 C, 1.62 V, crossing ss_rc_low of
+`make crossings`) the comparator behind the level shifter keeps Q high after
+the first +5 mV decision, so the following -5 mV decisions are wrong and
+cmp_sign fails. The same bench with the clock taken directly from VDDD decides
+all five correctly there (tdec 1.72 ns). The cause is not found yet.

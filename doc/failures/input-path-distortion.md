@@ -22,9 +22,10 @@ the differential input see the sum of a symmetric pair of resistances.
 The selector is gone from the signal path. Each source (INP, VCM, VQP, VQN)
 has its own bottom-plate gates, driven by a sampling phase that clkgen decodes
 from PH1 and SEL. The input gates are a leaf of their own, tgsw_input, with
-a 200 um pfet_01v8_lvt and a 15 um nfet_01v8_lvt. At ss_n40 the PMOS carries
-most of the range, so one gate is at most 263 ohm from 0.725 to 0.975 V and
-the sum of a symmetric pair moves by 52 ohm (tgsw_ron bench). The reference
+a 130 um pfet_01v8_lvt and a 10 um nfet_01v8_lvt. At ss_n40 the PMOS carries
+most of the range, so the sum of the resistances of a symmetric pair, which
+sets the odd harmonics, stays nearly flat (tgsw_ron bench, ron_in_max and
+ron_in_flat). The reference
 levels use the small gate tgsw_level (at most 4.6 kohm), which keeps its
 load off the hold network. Neither new gate carries dummies, because it opens
 after PH1E has isolated the top plates.
@@ -35,10 +36,19 @@ Bench sine, schematic, SINAD of the 32 held samples after six settling ones.
 
 | Corner | Selector and gate in series | Own gates per source |
 |---|---|---|
-| ss_n40 | 36.8 dB | 71.8 dB |
-| ss_85 | | 74.5 dB |
-| ff_n40 | | 71.7 dB |
+| tt | | 78.2 dB |
+| ss_n40 | 36.8 dB | 69.5 dB |
+| ss_85 | | 76.7 dB |
+| ff_n40 | | 74.8 dB |
 
-The cost is in clkgen, whose PH1IB drivers carry 0.8 mm of PMOS gate. Its
-power at ff_n40 rose from 122 uW to 145 uW (row at 150 uW), and the longer
-non-overlap gap at ss_n40 from 1.24 ns to 1.42 ns (row at 1.5 ns).
+A 200 um PMOS reached 71.8 dB at ss_n40, but its gate charge raised the
+clkgen power to 178 uW at ff, 85 C with VDDD at 1.98 V, against the 150 uW
+row, so 130 um was kept. The longer non-overlap gap at ss_n40 rose from
+1.24 ns to 1.42 ns (row at 1.5 ns), since phase 2 now waits for PH1IB.
+
+The gate's edge couples about 0.25 V onto the floating bottom plates after
+PH1E has opened. The held output should not depend on it, yet the function
+bench's error at ff_n40 rose from 0.22 LSB to 0.80 LSB, almost all of it a
+gain error of -0.11 %, and returns to 0.22 LSB with the old gate in place.
+Half-size dummies on the new gate bring it only to 0.70 LSB. The cause is
+not found yet.
