@@ -157,3 +157,83 @@ the shortest run that shows each.
        loads on the summing nodes, outputs and CMC. These stay in the SPICE
        levels after the leaves are drawn.
      - settle, pm and settle_tail rows, which simulate those levels.
+
+3. Review of the first cut
+==========================
+
+The first cut on the schematic was read block by block and run once whole.
+Each case below was then run on its own with the shortest bench that shows it.
+Figures are from `signoff sim` runs of the tree as it now stands, schematic
+unless marked extracted (ota, boostp and boostn from their layouts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 1.62 V and 85 C the PMOS cascodes kept 0.19 V at an output of
+       1.10 V, and the gain fell to 79.1 dB.
+     - major
+     - The folding sources were made wider (gm/Id 9 to 12), the PMOS
+       cascodes 240 um wide, and the triode device that sets the folding
+       sources' drop was widened, so the 0.50 V above the top output is
+       shared by the two devices. The booster common-mode loops were
+       balanced so that the cascode gates sit within about 20 mV of VCP and
+       VCN (doc/failures/booster-cm-balance.md). The gain there is now
+       81.4 dB (extracted), 84.4 dB at ss_85.
+     - Project row gain_ff_low_supply_hot (ff_n40 at 1.62 V and 85 C, at
+       least 80 dB); gain row; core_gain row of signoff/ota_gb.toml.
+   * - C2
+     - The normal input passed the selector gate and then the bottom-plate
+       gate, so the tracking time constant moved with the signal at ss_n40.
+       A full-scale sine at 8.125 MHz gave a SINAD of 36.8 dB there.
+     - major
+     - Each source has its own bottom-plate gates, driven by a sampling phase
+       that clkgen decodes from PH1 and SEL. The input gates are the leaf
+       tgsw_input (200 um lvt PMOS, 15 um lvt NMOS), at most 263 ohm from
+       0.725 to 0.975 V at ss_n40 (doc/failures/input-path-distortion.md).
+     - Project row sinad (sine bench, at least 62 dB at every corner).
+   * - C3
+     - The noise row was missed at every corner, 243 to 262 uV against
+       220 uV.
+     - major
+     - The core was resized for noise and a 0.45 pF capacitor placed across
+       the outputs (doc/failures/ota-hold-noise.md). The row gives 191.9 uV
+       at tt and 202.0 uV at ff_n40 on the schematic, 204.8 uV at ff_n40
+       extracted. `make size-ota` carries the hold noise in its cost.
+     - noise row; doc/records/size_ota.txt.
+   * - C4
+     - boostp's common-mode margin was 48.2 degrees at ff_n40 with its CMO
+       pole set by about 15 fF of estimated wiring.
+     - minor
+     - The common-mode sense tails carry 20 uA each and the CMO diode is
+       twice a load device, which raises the CMO pole. With 20 fF added on
+       CMO (a copy of the tree with cr_bpc at 30 fF) the margin was
+       56.0 degrees at ff_n40 and 60.3 degrees at tt. Extracted, without the
+       extra load, it is 58.4 degrees at ff_n40.
+     - boostp_cm_pm row.
+   * - C5
+     - CMPCK came from VDDD and drove reset PMOS devices whose sources sit at
+       VDDA. With VDDA 0.36 V above VDDD each comparator drew 10.1 uA through
+       its evaluation at ff and 85 C, and the comparator bench, clocked from
+       VDDA, could not show it.
+     - minor
+     - CMPCK passes the kit level shifter lpflow_lsbuf_lh_isowell_tap_4 into
+       VDDA. The comparator bench drives its clock from VDDD through the same
+       cell, and the evaluation current fell to 0.40 uA at that crossing
+       (doc/failures/comparator-clock-domain.md).
+     - Project row cmp_eval_current (at most 2 uA); the crossings record runs
+       the comparator with the supplies 0.36 V apart both ways.
+   * - C6
+     - The kit's MIM mismatch gives a gain spread of about 1 LSB sigma at full
+       scale.
+     - note
+     - Not a row, since a front stage's gain error scales the converter's
+       full scale. The six-sample self-test run gave the positive step at
+       242.3 to 264.6 mV (sigma 8.2 mV) at tt.
+     - selftest_mismatch row; the datasheet reports the spread.
