@@ -19,34 +19,32 @@ The matched groups are arranged as follows.
 
 ## 2. Areas
 
-The areas below are the figures of `signoff run signoff/ota_gb.toml` on commit 020f700 (extracted layouts, capacitance only).
+The areas below are the figures of `signoff run signoff/ota_gb.toml` on the resized core (commit baadea3; extracted layouts, capacitance only).
 
-| Block | Width x height (um) | Area (um²) | Wiring capacitance (fF) |
-|---|---|---|---|
-| ota | 48.22 x 105.61 | 5089.9 | 635.3 |
-| boostp | 38.56 x 53.12 | 2046.0 | 294.4 |
-| boostn | 29.52 x 53.12 | 1566.3 | 257.5 |
+| Block | Area (um²) | Wiring capacitance (fF) |
+|---|---|---|
+| ota | 11154 | 1325 |
+| boostp | 2411 | 335 |
+| boostn | 3017 | 482 |
 
 The channels take most of the area, since every track runs across the whole block.
 
 ## 3. Results
 
-The same run passed DRC and LVS on all three blocks, and the planted fault below was caught. The core_gain row, the lowest DC gain of the extracted core over outputs of 0.60 to 1.10 V, gave the following figures.
+The same run passed DRC and LVS on all three blocks (13, 16 and 16 devices), and the planted fault below was caught. The core_gain row, the lowest DC gain of the extracted core over outputs of 0.60 to 1.10 V, gave the following figures.
 
 | Corner | core_gain (dB) |
 |---|---|
-| tt | 96.34 |
-| ss_n40 | 91.22 |
-| ss_85 | 80.01 |
-| ff_n40 | 102.35 |
+| tt | 90.49 |
+| ss_n40 | 87.81 |
+| ss_85 | 83.58 |
+| ff_n40 | 93.08 |
 
-The row's limit is 80 dB, so ss_85 has 0.01 dB to spare. The schematic gives 80.15 dB there (`signoff sim signoff/ota_gb.toml gain --corner ss_85 --schematic`). The whole run took 36 to 51 s of wall time on this machine.
-
-With the extracted core in signoff/keen-hold.toml, `signoff sim signoff/keen-hold.toml gain --corner tt` gave 96.34 dB and `signoff sim signoff/keen-hold.toml loop --corner tt` gave a main-loop phase margin of 84.96 degrees at 79.5 MHz, against 86.14 degrees at 82.1 MHz with the schematic leaves (`--schematic`).
+The row's limit is 80 dB. The whole run took 44 s of wall time on this machine.
 
 ## 4. What the layout forced
 
-No length, finger count or device was changed in this cut, and every device keeps the schematic's W, L and nf. The generator alternates the gate contacts of neighbouring fingers between top and bottom when L is under 0.26 um, which the channels cannot reach, so such a device must have one chunk for every finger. The scripts refuse any other split.
+No length, finger count or device was changed by the layout, and every device keeps the schematic's W, L and nf. The input pair at L = 0.15 um needs one finger per chunk, so its two rows hold eight chunks of each device (ABBAABBA over BAABBAAB). The generator alternates the gate contacts of neighbouring fingers between top and bottom when L is under 0.26 um, which the channels cannot reach, so such a device must have one chunk for every finger. The scripts refuse any other split.
 
 The gain bench can no longer probe devices by name, because extraction renumbers them. It prints the boosters' load headroom from node voltages instead (doc/failures/gain-bench-device-probes.md).
 
