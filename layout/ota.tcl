@@ -23,8 +23,8 @@ set devices {
     M9    nlvt  48    0.5   8     OUTN   GNN   SNN
     M10   nfet  14    1     14    SNP    VBN   VSSA
     M11   nfet  14    1     14    SNN    VBN   VSSA
-    M12   nfet  11    1     11    SNP    CMC   VSSA
-    M13   nfet  11    1     11    SNN    CMC   VSSA
+    M12   nfet  12    1     12    SNP    CMC   VSSA
+    M13   nfet  12    1     12    SNN    CMC   VSSA
 }
 
 # ------------------------------------------------------------------------------
