@@ -184,8 +184,8 @@ unless marked extracted (ota, boostp and boostn from their layouts).
        sources' drop was widened, so the 0.50 V above the top output is
        shared by the two devices. The booster common-mode loops were
        balanced so that the cascode gates sit within about 20 mV of VCP and
-       VCN (doc/failures/booster-cm-balance.md). The gain there is now
-       81.4 dB (extracted), 84.4 dB at ss_85.
+       VCN (doc/failures/booster-cm-balance.md). The whole run of commit
+       3e17b2f (core extracted) gave 81.1 dB there and 83.6 dB at ss_85.
      - Project row gain_ff_low_supply_hot (ff_n40 at 1.62 V and 85 C, at
        least 80 dB); gain row; core_gain row of signoff/ota_gb.toml.
    * - C2
@@ -197,15 +197,16 @@ unless marked extracted (ota, boostp and boostn from their layouts).
        that clkgen decodes from PH1 and SEL. The input gates are the leaf
        tgsw_input (200 um lvt PMOS, 15 um lvt NMOS), at most 263 ohm from
        0.725 to 0.975 V at ss_n40 (doc/failures/input-path-distortion.md).
-     - Project row sinad (sine bench, at least 62 dB at every corner).
+     - Project row sinad (sine bench, at least 62 dB at every corner). The
+       whole run of commit 3e17b2f gave 69.3 dB at ss_n40, the lowest.
    * - C3
      - The noise row was missed at every corner, 243 to 262 uV against
        220 uV.
      - major
      - The core was resized for noise and a 0.45 pF capacitor placed across
-       the outputs (doc/failures/ota-hold-noise.md). The row gives 191.9 uV
-       at tt and 202.0 uV at ff_n40 on the schematic, 204.8 uV at ff_n40
-       extracted. `make size-ota` carries the hold noise in its cost.
+       the outputs (doc/failures/ota-hold-noise.md). The whole run of commit
+       3e17b2f (core extracted) gave 186.9 uV at tt and 197.1 uV at ff_n40.
+       `make size-ota` carries the hold noise in its cost.
      - noise row; doc/records/size_ota.txt.
    * - C4
      - boostp's common-mode margin was 48.2 degrees at ff_n40 with its CMO
@@ -214,8 +215,9 @@ unless marked extracted (ota, boostp and boostn from their layouts).
      - The common-mode sense tails carry 20 uA each and the CMO diode is
        twice a load device, which raises the CMO pole. With 20 fF added on
        CMO (a copy of the tree with cr_bpc at 30 fF) the margin was
-       56.0 degrees at ff_n40 and 60.3 degrees at tt. Extracted, without the
-       extra load, it is 58.4 degrees at ff_n40.
+       56.0 degrees at ff_n40 and 60.3 degrees at tt. The whole run of
+       commit 3e17b2f (core extracted, without the extra load) gave
+       59.5 degrees at ff_n40.
      - boostp_cm_pm row.
    * - C5
      - CMPCK came from VDDD and drove reset PMOS devices whose sources sit at

@@ -76,7 +76,7 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 | cmp | xschem/cmp.sch | differential-difference StrongARM comparator with set-reset latch |
 | clkgen | xschem/clkgen.sch | non-overlapping phases, early PH1E, gated comparator clock, one sampling phase per source from PH1 and SEL (sky130_fd_sc_hd cells) |
 | ota_gb | spice/ota_gb.spice | the OTA with both boosters and the route loads between them |
-| keen_hold | spice/keen_hold.spice | the whole IP: the stage around the amplifier, ota_gb and the sequencer |
+| keen_hold | spice/keen_hold.spice | the whole IP: the stage around the amplifier (sampling gates, Cs and Cf, a 0.45 pF MIM noise capacitor across the outputs, CMFB, comparators), ota_gb and the sequencer |
 | seq | rtl/seq.sv | self-test sequencer, co-simulated in ngspice through d_cosim (spice/seq_io.spice) |
 
 ota, boostp and boostn are also drawn, by the Magic scripts in layout/ (doc/layout.md). `make layout` writes their GDS to build/layout, and every bench simulates them from their extracted layouts.
@@ -95,20 +95,21 @@ make size-ota                      # 480 evaluations, 8 workers, seed 1
 make size-ota BUDGET=120 WORKERS=3
 ```
 
-size/grid.txt lists the sizes open to the search, one line each as `cell.device.size = (min, max, step)` in um. Devices named on one line share one value, which keeps pairs matched. A line that cannot be read, a device that is not in the netlist, or a range that is not a whole number of steps stops the run. size/spec.txt holds the corners, the noise temperature, the devices whose headroom is checked, and each figure's bound and weight. The table below gives the figures of the cost, each taken at its worst corner.
+size/grid.txt lists the sizes open to the search, one line each as `cell.device.size = (min, max, step)` in um. Devices named on one line share one value, which keeps pairs matched. A line that cannot be read, a device that is not in the netlist, or a range that is not a whole number of steps stops the run. size/spec.txt holds the corners, the noise temperature, the devices whose headroom is checked, the folding source and tail whose currents are compared, and each figure's bound and weight. The table below gives the figures of the cost, each taken at its worst corner.
 
 | Figure | Bench method | Bound |
 |---|---|---|
 | gain_db | gain bench fixture, 1 Hz, OUTP at 1.10 V and OUTN at 0.60 V | ≥ 81 dB |
 | headroom_mv | smallest vds - vdsat of the cascodes and folding devices at that level | ≥ 50 mV |
-| current_ma | OTA and boosters at that level | ≤ 1.1 mA |
+| current_ma | OTA and boosters at that level | ≤ 1.3 mA |
+| fold_ratio | folding source current over tail current at that level | ≥ 1.3 |
 | pm_deg | loop bench, Middlebrook probe through measure/loopgain.py | 65 to 80 deg |
 | tau_ns | 1/(2 pi fc) of the same loop | ≤ 1.9 ns |
 | noise_uv | hold network of the noise bench at 85 C, referred to the input | ≤ 140 uV |
 
 Every run reads the current leaf netlists from build/xschem and writes sized copies and one deck a corner to build/size, with each grid device's size replaced by a parameter and the kit's junction-area formulas kept. A deck holds the hold network of benches/loop.sp on benches/fixtures/stage_env.spice together with the circuit of benches/gain.sp, whose core gets a supply of its own, so changes to those files and to spice/ reach the search without edits. Each worker keeps one ngspice a corner loaded, sets sizes with `alterparam` and `reset`, and starts every operating point from nodesets taken at the schematic sizes. An evaluation stops at the first corner whose figures are missing, or once its cost can no longer be accepted. The search sweeps 10 points a decade, and the figures in the record are rerun at the benches' 20.
 
-The committed record is from the schematic as it stands. Its proposal was not taken into the schematics. It lowers the settling time constant at ss_85 from 2.31 to 1.93 ns with wider input devices, more tail current and wider folding sources, but raises the hold noise at ff_n40 from 139.6 to 149.1 uV and the core current by 0.11 mA. The schematic keeps its noise margin instead (the noise row is the tighter of the two, with settling at 17 ns against 20 ns extracted), so the record's cost of 0.48 for the schematic is almost all the 1.9 ns target on tau at ss_85, which is a design aim and not a row.
+The committed record is from the schematic one change before the present one, which added a twelfth finger to each common-mode sink (10 uA a side, which moves only the common-mode control level). Its proposal was not taken into the schematics. It lowers the settling time constant at ss_85 from 2.31 to 1.93 ns with wider input devices, more tail current and wider folding sources, but raises the hold noise at ff_n40 from 139.6 to 149.1 uV and the core current by 0.11 mA. The schematic keeps its noise margin instead (the noise row is the tighter of the two, and settling stays within the 20 ns row with the core extracted), so the record's cost of 0.48 for the schematic is almost all the 1.9 ns target on tau at ss_85, which is a design aim and not a row.
 
 ## 6. Documents
 
