@@ -14,38 +14,42 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
 
 ## 1. Results
 
-The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (spec/table.md) in one whole run on the schematic netlists of the tree committed as 9ef60ad, on 2026-12-22. Every figure is from the schematic netlists with estimated wire loads (schematic). No block is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. Worst is the worst corner's figure, and noise runs at 85 C at each corner.
+The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit d66e2a1, on 2026-12-22. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". The model does not exist yet. Worst is the worst corner's figure, and noise runs at 85 C at each corner.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 17.01 ns | ss_85 | schematic | met |
-| settle_16 (stretch) | ≤ 16 ns | 17.01 ns | ss_85 | schematic | missed |
-| gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 80.14 dB | ss_85 | schematic | met |
-| gain_90 (stretch) | ≥ 90 dB | 80.14 dB | ss_85 | schematic | missed |
-| pm, main loop | ≥ 60 deg | 85.6 deg | ss_n40 | schematic | met |
-| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.013 % | ss_85 | schematic | met |
-| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 262.0 uV | ff_n40 | schematic | missed, pending |
-| power at tt | ≤ 2.4 mW | 1.33 mW | tt | schematic | met |
-| selftest_pass | 1 | 1 | all | schematic | met |
-| selftest_clocks | ≤ 32 | 17 | all | schematic | met |
-| selftest_mismatch, 6 samples | 1 | 1 | tt | schematic | met |
+| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 18.32 ns | ss_85 | core extracted | met |
+| settle_16 (stretch) | ≤ 16 ns | 18.32 ns | ss_85 | core extracted | missed |
+| gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 83.63 dB | ss_85 | core extracted | met |
+| gain_90 (stretch) | ≥ 90 dB | 83.63 dB | ss_85 | core extracted | missed |
+| pm, main loop | ≥ 60 deg | 76.4 deg | ss_n40 | core extracted | met |
+| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.024 % | ss_85 | core extracted | met |
+| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 197.4 uV | ff_n40 | core extracted | met |
+| power at tt | ≤ 2.4 mW | 2.21 mW | tt | core extracted | met |
+| selftest_pass | 1 | 1 | all | core extracted | met |
+| selftest_clocks | ≤ 32 | 17 | all | core extracted | met |
+| selftest_mismatch, 6 samples | 1 | 1 | tt | core extracted | met |
 | model_agree | ≤ 1.5 ns | | | | not built, pending |
-| function_tt | ≤ 0.5 LSB | 0.229 LSB | tt | schematic | met |
-| function | ≤ 1 LSB | 0.229 LSB | tt | schematic | met |
-| startup | ≤ 2000 ns | 356 ns | ss_n40 | schematic | met |
-| cm_pm, lower of track and hold | ≥ 45 deg | 81.7 deg | ss_n40 | schematic | met |
-| boostp_pm | ≥ 45 deg | 61.4 deg | ss_n40 | schematic | met |
-| boostn_pm | ≥ 45 deg | 53.6 deg | ff_n40 | schematic | met |
-| boostp_cm_pm | ≥ 45 deg | 48.2 deg | ff_n40 | schematic | met |
-| boostn_cm_pm | ≥ 45 deg | 55.2 deg | ss_n40 | schematic | met |
-| offset, sigma of 30 samples (reported) | none | 4.64 mV | tt | schematic | reported |
+| function_tt | ≤ 0.5 LSB | 0.354 LSB | tt | core extracted | met |
+| function | ≤ 1 LSB | 0.740 LSB | ff_n40 | core extracted | met |
+| startup | ≤ 2000 ns | 356 ns | ss_n40 | core extracted | met |
+| cm_pm, lower of track and hold | ≥ 45 deg | 89.4 deg | ff_n40 | core extracted | met |
+| boostp_pm | ≥ 45 deg | 64.2 deg | ff_n40 | core extracted | met |
+| boostn_pm | ≥ 45 deg | 59.8 deg | ff_n40 | core extracted | met |
+| boostp_cm_pm | ≥ 45 deg | 59.5 deg | ff_n40 | core extracted | met |
+| boostn_cm_pm | ≥ 45 deg | 83.1 deg | tt | core extracted | met |
+| offset, sigma of 30 samples (reported) | none | 3.70 mV | tt | core extracted | reported |
 | seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | | | | not built, pending |
-| function_cm, output common mode (project) | ≤ 20 mV | 3.13 mV | ss_85 | schematic | met |
+| sinad, 8.125 MHz sine (project) | ≥ 62 dB | 71.0 dB | ss_n40 | core extracted | met |
+| function_cm, output common mode (project) | ≤ 20 mV | 12.7 mV | ff_n40 | core extracted | met |
+| gain at ff, 1.62 V, 85 C (project) | ≥ 80 dB | 81.1 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
 | tgsw_ron, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 1171 ohm | ss_n40 | schematic | met |
-| clkgen gaps (project) | 0.3 to 1.5 ns | 0.54 to 1.24 ns | ff_n40, ss_n40 | schematic | met |
-| cmp_decision at 5 mV (project) | ≤ 2 ns | 1.01 ns | ss_n40 | schematic | met |
+| clkgen gaps (project) | 0.3 to 1.5 ns | 0.52 to 1.42 ns | ff_n40, ss_n40 | schematic | met |
+| cmp_decision at 5 mV (project) | ≤ 2 ns | 1.51 ns | ss_n40 | schematic | met |
+| cmp_eval_current (project) | ≤ 2 uA | 0.005 uA | ss_85 | schematic | met |
+| clkgen_power (project) | ≤ 150 uW | 122 uW | ff_n40 | schematic | met |
 
-The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending.
+The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending. The same CI run signed off the drawn core with `signoff run signoff/ota_gb.toml` (SIGNOFF PASS): DRC and LVS clean on all three blocks, the planted tail-contact fault caught, and core_gain at 83.6 dB worst (ss_85, extracted).
 
 ## 2. Use
 
@@ -119,4 +123,4 @@ doc/design_review.rst keeps the findings of the plan's review and the runs that 
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints signoff/pending.
 
-One whole `.ci/run` on a clean clone of commit 5ba40ce, with only a read-only copy of the shared folder beside it and an empty HOME, took 1206 s of wall time on this 8-core machine. The whole `signoff run` took 1190 s of it. The longest single run was the startup bench at ff_n40 (483 s, a 2.5 us transient of the whole IP), followed by the other three startup corners. An earlier clean-clone run of commit 557359d, with identical netlists, took 976 s. An earlier whole run of the same benches used about 145 CPU-minutes, so a 2-core machine is expected to need a little over an hour.
+One whole `.ci/run` on a clean clone of commit d66e2a1, with only a read-only copy of the shared folder beside it and an empty HOME, took 1259 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench. Read from the times of its run folders, the longest single run was the power bench at tt (393 s, a 2 us transient of the whole IP), followed by function at ff_n40 and ss_n40 (256 and 246 s) and the sine bench (up to 242 s). The startup bench took 127 to 156 s a corner, against 483 s at ff_n40 before its time step control was changed. The benches of that run used about 143 CPU-minutes, so a 2-core machine is expected to need a little over an hour.
