@@ -44,7 +44,10 @@ schematic netlists (no layout exists yet).
      - With folding current equal to the tail, a fully steered input pair
        starves one cascode and rails its booster during slewing.
      - major
-     - Each folding source carries 224 uA against a 170 uA tail (1.32 times).
+     - Each folding source carries about 400 uA against a 290 uA tail. The
+       sizing record (doc/records/size_ota.txt, schematic) gives 1.37 times
+       at tt, 1.39 at ss_85 and 1.34 at ff_n40, and `make size-ota` holds
+       the ratio to at least 1.3 in its cost.
      - settle at ff_n40 and ss_85, which prints the boosters' output extremes
        during the steps (gn_max_v, gn_min_v, gp_max_v, gp_min_v).
    * - R4
@@ -83,7 +86,9 @@ schematic netlists (no layout exists yet).
      - major
      - Circuit faults go where the simulated netlist keeps them, in the
        ota_gb wiring and in bias.
-     - The faults check after the core is drawn. Not planted yet.
+     - The faults check. The booster polarity fault is planted in the ota_gb
+       wiring and caught by boostp_pm with the core extracted; the bias tail
+       fault is not planted yet and stands in signoff/pending.
    * - R9
      - With boostp's inputs swapped, a symmetric DC solution still exists and
        the 1 Hz gain can even rise.
@@ -93,7 +98,7 @@ schematic netlists (no layout exists yet).
        and its tests include that case. boostloop ties each booster's two
        outputs together through a 1 GH inductor, so a swapped booster cannot
        latch the operating point.
-     - tests/test_loopgain.py; fault F1 against boostp_pm once planted.
+     - tests/test_loopgain.py; fault booster_polarity against boostp_pm.
    * - R10
      - At ff, 85 C and low capacitors, sampled noise reaches about 224 uV
        against 220 uV.
