@@ -62,7 +62,7 @@ make test
 
 `signoff` is a tool the project needs. It is installed on the chip machines and judges every figure against the locked limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The build needs xschem, Icarus Verilog, ngspice 45 with its XSPICE code models, and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages that the Python measurements use (python3-numpy, python3-pytest).
+The build needs xschem, Icarus Verilog, ngspice 45 with its XSPICE code models, Magic (the drawn core), and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages that the Python measurements use (python3-numpy, python3-pytest).
 
 ## 3. Blocks
 
