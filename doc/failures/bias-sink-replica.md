@@ -23,4 +23,6 @@ L = 1 um): the main sinks have 12 fingers, the common-mode sinks 11, boostp's
 folding sinks 3 and its sense tails 2, boostn's tail 4. The CMC level now sits
 within 8 mV of VBCM at every corner.
 
-All figures in this note come from the schematic netlists.
+All figures in this note come from `signoff sim` runs of the gain bench on the
+schematic netlists of the working tree that was committed as d83acfa, before
+and after each change.

@@ -30,4 +30,6 @@ copies of a load device. GPP and GPN now sit 9 to 21 mV below VCP at the four
 corners, and boostn's differential margin is 67 degrees or more. The same sink
 ratio problem in the main core is in bias-sink-replica.md.
 
-All figures in this note come from the schematic netlists.
+All figures in this note come from `signoff sim` runs of the gain, function and
+boostloop benches on the schematic netlists of the working tree that was
+committed as d83acfa, before and after each change.

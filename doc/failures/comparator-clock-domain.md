@@ -26,7 +26,8 @@ evaluation current (ieval_ua), held by the project row cmp_eval_current at
 
 ## Runs
 
-Bench cmp, schematic, ff_n40 moved to 85 C.
+Bench cmp, schematic netlists of the tree branched from cd5a986, ff_n40 moved to
+85 C.
 
 | VDDA | VDDD | Clock path | ieval_ua | tdec_ns |
 |---|---|---|---|---|

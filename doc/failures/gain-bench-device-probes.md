@@ -13,5 +13,5 @@ an error, so the row would get no figure.
 The bench now prints the load headroom, the least |vds| of each booster's load
 pair, from the booster output nodes of ota_gb (headroom_gn_mv from VDDA down to
 GNP and GNN, headroom_gp_mv from GPP and GPN down to VSSA). The gain figure is
-unchanged: 96.34 dB at tt with the extracted core, from
-`signoff sim signoff/ota_gb.toml gain --corner tt`.
+unchanged: 96.34 dB at tt with the extracted core of the first sizing (cd5a986),
+from `signoff sim signoff/ota_gb.toml gain --corner tt`.

@@ -32,7 +32,8 @@ after PH1E has isolated the top plates.
 
 ## Runs
 
-Bench sine, schematic, SINAD of the 32 held samples after six settling ones.
+Bench sine, schematic netlists with the first-cut core of cd5a986, SINAD of the 32
+held samples after six settling ones.
 
 | Corner | Selector and gate in series | Own gates per source |
 |---|---|---|

@@ -128,4 +128,5 @@ intermediate step with a 0.3 pF capacitor, when the hold network gave 142.3 uV.
 The noise bench now gives 191.9 uV at tt, 183.5 uV at ss_n40 and ss_85 and
 202.0 uV at ff_n40 (hold network 127.6 to 137.7 uV), against 220 uV, with
 settle at 15.4 ns at ss_85 and the gain at 84.3 dB or more at the four corners
-(`signoff sim` of noise, settle and gain on the schematic netlists).
+(`signoff sim` of noise, settle and gain on the schematic netlists of the tree
+committed as d83acfa).
