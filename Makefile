@@ -23,7 +23,7 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep size-ota crossings clean
+.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep gain-spread size-ota crossings clean
 
 all: netlists fixtures seq layout
 
@@ -113,6 +113,11 @@ tgsw-sweep: build/xschem/tgsw.spice
 	@mkdir -p build/sweep doc/records
 	signoff sim $(CONFIG) tgsw_ron --corner ss_n40 --out build/sweep/tgsw > build/sweep/tgsw_ron.txt
 	{ echo "# make tgsw-sweep CONFIG=$(CONFIG)"; cat build/sweep/tgsw_ron.txt; } > doc/records/tgsw_ron_ss_n40.txt
+
+gain-spread: all
+	@mkdir -p build/spread doc/records
+	signoff sim mismatch/spread.toml gain_error --corner tt -j 2 --out build/spread/run > build/spread/gain_error.txt
+	{ echo "# make gain-spread"; cat build/spread/gain_error.txt; } > doc/records/gain_spread.txt
 
 # ------------------------------------------------------------------------------
 # Sizing of the gain-boosted core

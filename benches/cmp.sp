@@ -34,25 +34,33 @@ rinn inn_s inn 100
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
+* Taps as the stage sees them, a 1 kohm ladder and its own decoupling
 vrefp refp_s 0 {vcm + vquarter}
 vrefn refn_s 0 {vcm - vquarter}
 rrefp refp_s refp 1k
 rrefn refn_s refn 1k
-xcrefp refp 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-xcrefn refn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+xcrefp refp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xcrefn refn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ------------------------------------------------------------------------------
 * Comparator and loads
 * ------------------------------------------------------------------------------
 
-* CMPCK crosses into VDDA through the kit level shifter, which also drives
-* the second comparator's clock (25 fF)
+* CMPCK crosses into VDDA through the kit level shifter
 xshift ck vddd 0 vdda vdda cka sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4
-xccka  cka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 
 xdut inp inn refp refn cka q qb vdda 0 cmp
 xcq  q  0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+
+* The second comparator shares the clock, inputs and taps with its references
+* swapped, as in the stage, because its kick on the 1 kohm taps moves the
+* first one's threshold. It has a supply of its own, so that the evaluation
+* current stays one comparator's.
+vvdda2  vdda2 0 {vdd}
+xlo     inp inn refn refp cka qlo qblo vdda2 0 cmp
+xcqlo   qlo  0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+xcqblo  qblo 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 .save i(vvdda) v(vdda) v(vddd) v(ck) v(q) v(qb) v(inp) v(inn) v(refp) v(refn)
 

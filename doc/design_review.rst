@@ -241,6 +241,12 @@ unless marked extracted (ota, boostp and boostn from their layouts).
        scale.
      - note
      - Not a row, since a front stage's gain error scales the converter's
-       full scale. The six-sample self-test run gave the positive step at
-       242.3 to 264.6 mV (sigma 8.2 mV) at tt.
-     - selftest_mismatch row; the datasheet reports the spread.
+       full scale. `make gain-spread` ran 16 fixed-seed mismatch samples of
+       benches/gain_error.sp at tt (core extracted, other blocks schematic)
+       and gave a gain error at full scale of -0.17 to -0.60 LSB, sigma
+       0.10 LSB (doc/records/gain_spread.txt). The kit's model gives each
+       12.1 um capacitor a sigma of 0.0047/12.1 = 0.039 %, well under the
+       0.23 % that the 1 LSB estimate assumed, so the spread is a tenth of
+       it. The samples sit around -0.4 LSB, which is the loop's finite gain
+       and the summing nodes' parasitics.
+     - doc/records/gain_spread.txt; datasheet section 8.

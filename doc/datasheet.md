@@ -1,0 +1,138 @@
+# keen-hold datasheet
+
+keen-hold is a gain-of-two, fully differential sample-and-hold for the front of a 10-bit pipelined converter, on SKY130 at 1.8 V and 20 MS/s. It samples a differential input of ±0.25 V onto two 0.3 pF MIM capacitors per side and holds twice that value, ±0.5 V differential, on the next stage's 0.5 pF per output. The amplifier is a fully differential folded cascode with an NMOS input pair, whose four cascodes are regulated by two small folded-cascode boosters (gain boosting). A production self-test checks the held gain and offset against quarter-scale references and shifts out a result word.
+
+## 1. Description
+
+The stage is a flip-around circuit with bottom-plate sampling. While CLK is high (track, PH1) the sampling and feedback capacitors of each half take the selected input on their bottom plates, with their top plates at VCMI and the amplifier outputs shorted. The top-plate switch opens first (PH1E). While CLK is low (hold, PH2) the feedback capacitor closes the loop around the amplifier and the sampling capacitor's bottom plate goes to VCM, so the output is (Cs + Cf)/Cf = 2 times the sampled input. A switched-capacitor loop refreshed in PH1 holds the output common mode at VCM. Every input source (signal, VCM, and the quarter-scale taps VQP and VQN) has its own bottom-plate gates, so the signal passes a single switch.
+
+```
+ INP,INN ─┐  own gates    ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
+ VCM ─────┤  per source,  │               │                      │
+ VQP,VQN ─┤  PH1 AND  ────┘               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
+          └──select          PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
+                                                    boostn      ├─ CMFB (PH1 refresh)
+ IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ PH1 output reset
+ CLK ──── clkgen ── PH1 PH1E PH2, sampling phases (+ complements), CMPCK (shifted to VDDA)
+```
+
+The blocks are listed below.
+
+| Block | Job | Current at tt |
+|---|---|---|
+| ota | NMOS lvt input pair 48/0.15 um, PMOS folding sources, lvt PMOS and NMOS cascodes, sinks of which a share is steered by CMC | 290 uA tail, 400 uA each folding source |
+| boostp | PMOS-input booster driving the NMOS cascode gates, own common-mode loop | |
+| boostn | NMOS-input booster driving the PMOS cascode gates, own common-mode loop | |
+| bias | cascode bias, VCMI and VBCM from the 20 uA bench current | |
+| cmfb | switched-capacitor common-mode feedback | no static current |
+| tgsw, tgsw_input, tgsw_level | lvt transmission gates with half-size dummies | |
+| cmp (two) | differential-difference StrongARM comparators, test mode only | clocked |
+| clkgen | non-overlapping phases, early PH1E, sampling phases per source, CMPCK | |
+| seq | self-test sequencer, SystemVerilog | |
+
+The core schematic is shown below (xschem/ota.sch, exported by xschem through `make plots`). The two boosters regulate the cascode gates GNP, GNN and GPP, GPN from the cascode sources SNP, SNN and SPP, SPN.
+
+![Core schematic](plots/ota_schematic.png)
+
+## 2. Ports
+
+The IP has the ports below. Full scale (FS) is the differential output range of ±0.5 V, and one LSB is 1.0 V / 1024 = 0.977 mV.
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V | analog blocks, switches, comparators |
+| VDDD, VSSD | supply | 1.62 to 1.98 V | clock generator, sequencer, logic buffers |
+| INP, INN | input | 0.85 V ± 0.125 V each | signal, ±0.25 V differential |
+| OUTP, OUTN | output | 0.85 V ± 0.25 V each | held output, 0.5 pF load each |
+| VCM | input | 0.85 V | output common mode, zero test level |
+| VQP, VQN | input | VCM ± 62.5 mV | quarter-scale taps, test levels and comparator thresholds |
+| IBIAS | input | 20 uA into the IP | bias reference |
+| CLK | input | 20 MHz, 50% duty | high is track, low is hold |
+| TEST | input | VDDD logic | self-test request |
+| RST_N | input | VDDD logic | sequencer reset, active low |
+| SOUT | output | VDDD logic, 20 fF | result word, most significant bit first |
+| DONE | output | VDDD logic, 20 fF | self-test finished |
+| PASS | output | VDDD logic, 20 fF | self-test passed |
+
+VCM, VQP and VQN are expected from a resistor ladder of about 1 kohm source impedance. The IP decouples each with a 30 x 30 um MIM capacitor of its own.
+
+## 3. Operating conditions
+
+Every figure of section 4 is given at the corners below. Noise is taken at 85 C at every corner.
+
+| Corner | Process | VDDA, VDDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_n40 | slow | 1.62 V | -40 C | high |
+| ss_85 | slow | 1.62 V | 85 C | high |
+| ff_n40 | fast | 1.98 V | -40 C | low |
+
+The range crossings (fast devices at 1.62 V and 85 C, slow devices with low passives, the supplies 0.36 V apart both ways) were run once per block outside CI with `make crossings` (doc/records/crossings.txt).
+
+## 4. Electrical characteristics
+
+ELECTRICAL
+
+## 5. Clock phases and timing
+
+The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switches. Settling is timed from there.
+
+| Phase | Active | Timing |
+|---|---|---|
+| PH1 | CLK high | track, CMFB refresh, output reset |
+| PH1E | CLK high | falls at least 0.3 ns before PH1, so the top plates open first |
+| PH2 | CLK low | hold, after a non-overlap gap of 0.3 to 1.5 ns |
+| CMPCK | CLK rising while HOLDX is high | comparators evaluate and no track phase follows |
+
+SEL and HOLDX change only on the falling edge of CLK, inside a hold phase, so a gated phase never glitches. With HOLDX high the next rising edge clocks the comparators instead of starting a track phase, so the hold is extended by a whole period and the comparators see a settled output.
+
+TIMING
+
+## 6. Self-test
+
+Raising TEST starts the self-test. TEST passes two flip-flops, and the sequencer then applies three levels through the selector, two clocks each, and reads both comparators one clock after each extended hold.
+
+| Step | SEL | Inputs P, N | Held output | Expected (cmp_hi, cmp_lo) |
+|---|---|---|---|---|
+| zero | 01 | VCM, VCM | 0 V | 0, 1 |
+| positive | 10 | VQP, VQN | +0.25 V | 1, 1 |
+| negative | 11 | VQN, VQP | -0.25 V | 0, 0 |
+
+cmp_hi decides the held output against +FS/4 (+0.125 V) and cmp_lo against -FS/4. The six result bits and the pass bit are then shifted out on SOUT, most significant first, one bit per clock, and DONE rises 17 clocks after TEST. PASS is high when all six bits match. Normal operation (SEL = 00, HOLDX = 0) returns within two clocks of TEST or RST_N falling.
+
+The result word is listed below.
+
+| Bit on SOUT | Content |
+|---|---|
+| 1, 2 | zero step: cmp_hi, cmp_lo |
+| 3, 4 | positive step: cmp_hi, cmp_lo |
+| 5, 6 | negative step: cmp_hi, cmp_lo |
+| 7 | pass |
+
+The self-test detects a held gain below about 1 (the positive step then stays under the +FS/4 threshold), an output offset beyond ±FS/4, a stuck or missing output, and a dead comparator or clock. It cannot detect a gain error that leaves the gain above about 1, a settling or noise failure that stays within a quarter of full scale, or distortion. Those are production limits of the method and are covered only by the characterisation of section 4.
+
+SELFTEST
+
+## 7. Layout
+
+LAYOUT
+
+## 8. Matching
+
+MATCHING
+
+## 9. Held error for a near-Nyquist sine
+
+NYQUIST
+
+## 10. Model
+
+MODEL
+
+## 11. Curves
+
+CURVES
+
+## 12. Open items
+
+OPEN
