@@ -23,7 +23,7 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep gain-spread size-ota crossings clean
+.PHONY: all netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png test unit signoff main tgsw-sweep gain-spread size-ota crossings clean
 
 all: netlists fixtures seq layout
 
@@ -82,6 +82,19 @@ seq: build/seq/seq.vvp
 build/seq/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Sequencer testbench, reset test and flow
+# ------------------------------------------------------------------------------
+
+seq-bench:
+	tb/seq_bench.sh
+
+seq-reset:
+	tb/seq_reset.sh
+
+seq-flow:
+	flow/seq_flow.sh
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
