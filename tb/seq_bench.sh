@@ -31,35 +31,18 @@ cases=(
 # ------------------------------------------------------------------------------
 
 [ -f "$model" ] || { echo "error: no stage model at $model" >&2; exit 1; }
-iverilog -g2012 -Wall -o "$out/seq_tb.vvp" rtl/seq.sv "$model" tb/seq_tb.sv > "$out/compile.log" 2>&1 || {
-    cat "$out/compile.log" >&2
-    echo "error: the testbench does not compile" >&2
-    exit 1
-}
+source tb/icarus.sh
+compile "$out/seq_tb.vvp" rtl/seq.sv "$model" tb/seq_tb.sv
 
 total=0
 for entry in "${cases[@]}"; do
     read -r name overrides <<< "$entry"
     log=$out/$name.log
     # shellcheck disable=SC2086
-    if ! vvp -n "$out/seq_tb.vvp" +case="$name" +params="$params" $overrides > "$log" 2>&1; then
-        tail -20 "$log" >&2
-        echo "error: case $name ended early" >&2
-        exit 1
-    fi
-    # vvp reports some run-time errors and carries on with exit status 0
-    if grep -q -i "error" "$log"; then
-        grep -i "error" "$log" >&2
-        echo "error: case $name reported a simulator error" >&2
-        exit 1
-    fi
-    count=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
-    if [ "$(printf '%s\n' "$count" | grep -c .)" != 1 ]; then
-        echo "error: case $name printed no single failure count" >&2
-        exit 1
-    fi
+    simulate "$log" "$out/seq_tb.vvp" +case="$name" +params="$params" $overrides
+    failures=$(count "$log" failures)
     grep -v "^failures = \|\$finish called" "$log" || true
-    total=$((total + count))
+    total=$((total + failures))
 done
 
 echo "failures = $total"
