@@ -158,8 +158,11 @@ module seq_tb;
             return;
         end
 
-        if (summary)
-            $display("%s: word %b, PASS %b, DONE at clock %0d", case_name, shifted, PASS, clocks);
+        if (summary) begin
+            $write("%s: word %b, PASS %b, DONE at clock %0d, held", case_name, shifted, PASS, clocks);
+            foreach (levels[step]) $write(" %.4f", levels[step]);
+            $display(" V");
+        end
         if (shifted !== word)
             fail($sformatf("word %b, expected %b", shifted, word));
         if (PASS !== word[0])
