@@ -153,7 +153,7 @@ module seq_tb;
         while (DONE !== 1'b1 && clocks <= MAX_CLOCKS) @(negedge CLK);
         recording = 1'b0;
 
-        if (DONE !== 1'b1) begin
+        if (DONE !== 1'b1 || clocks > MAX_CLOCKS) begin
             fail($sformatf("no DONE within %0d clocks", MAX_CLOCKS));
             return;
         end
