@@ -14,8 +14,9 @@ export SDC_FILE        = $(SEQ_ROOT)/flow/seq.sdc
 # Corners
 # ------------------------------------------------------------------------------
 
-# The slowest and fastest views that cover the digital supply of 1.62 to
-# 1.98 V from -40 to 85 C; the kit has no view at 1.98 V, so 1.95 V stands in.
+# Slowest and fastest views for a digital supply of 1.62 to 1.98 V from -40
+# to 85 C. The kit has no fast view above 1.95 V, so the 5% early derate and
+# the hold margin must cover the last 30 mV.
 LIB_DIR              = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -29,8 +29,9 @@ set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.01 $outputs
 
-# The comparators decide within 2 ns of the rising edge and are read one
-# clock later; the clock generator takes SEL and HOLDX on the next rising edge.
+# The comparators decide within 2 ns of a rising edge and are read one clock
+# later, and the clock generator takes SEL and HOLDX at the next rising edge,
+# so 10 ns outside on each side leaves both ends a wide margin.
 set_input_delay  -clock clk -max 10.0 $inputs
 set_input_delay  -clock clk -min  0.0 $inputs
 set_output_delay -clock clk -max 10.0 $outputs
