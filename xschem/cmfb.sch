@@ -6,7 +6,7 @@ S {}
 E {}
 T {============================================================
 cmfb.sch -- switched-capacitor common-mode feedback
-============================================================} -40 -260 0 0 0.35 0.35 {}
+============================================================} -420 -640 0 0 0.35 0.35 {}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=OUTP}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=VCM}
@@ -18,151 +18,218 @@ C {ipin.sym} -400 120 0 0 {name=p14 lab=PH2}
 C {ipin.sym} -400 160 0 0 {name=p15 lab=PH2B}
 C {iopin.sym} -400 200 0 0 {name=p16 lab=VDDA}
 C {iopin.sym} -400 240 0 0 {name=p17 lab=VSSA}
-T {sense} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -100 0 0 {name=CCP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 40 -130 0 0 {name=l20 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 40 -70 0 0 {name=l21 sig_type=std_logic lab=OUTP}
-T {75 fF, 3/20 of load} 0 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=CCN model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 0 {name=l24 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 200 -70 0 0 {name=l25 sig_type=std_logic lab=OUTN}
-T {75 fF, matches CCP} 160 -55 0 0 0.2 0.2 {}
-T {refresh} 400 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -100 0 0 {name=CRP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 -130 0 0 {name=l29 sig_type=std_logic lab=crp_cm}
-C {lab_pin.sym} 440 -70 0 0 {name=l30 sig_type=std_logic lab=crp_out}
-T {75 fF, halves CM error per cycle} 400 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=CRN model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -130 0 0 {name=l33 sig_type=std_logic lab=crn_cm}
-C {lab_pin.sym} 600 -70 0 0 {name=l34 sig_type=std_logic lab=crn_out}
-T {75 fF, matches CRP} 560 -55 0 0 0.2 0.2 {}
-T {PH1: charge Cr to VCM - VBCM} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 200 0 0 {name=MN1PO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 60 170 0 1 {name=l38 sig_type=std_logic lab=crp_out}
-C {lab_pin.sym} 20 200 0 0 {name=l39 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 60 230 0 1 {name=l40 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 60 200 0 1 {name=l41 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 0 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MP1PO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l44 sig_type=std_logic lab=crp_out}
-C {lab_pin.sym} 180 200 0 0 {name=l45 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 220 170 0 1 {name=l46 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 220 200 0 1 {name=l47 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 200 0 0 {name=MN1PC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 460 170 0 1 {name=l49 sig_type=std_logic lab=crp_cm}
-C {lab_pin.sym} 420 200 0 0 {name=l50 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 460 230 0 1 {name=l51 sig_type=std_logic lab=VBCM}
-C {lab_pin.sym} 460 200 0 1 {name=l52 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 400 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MP1PC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l55 sig_type=std_logic lab=crp_cm}
-C {lab_pin.sym} 580 200 0 0 {name=l56 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 620 170 0 1 {name=l57 sig_type=std_logic lab=VBCM}
-C {lab_pin.sym} 620 200 0 1 {name=l58 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 360 0 0 {name=MN1NO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 60 330 0 1 {name=l60 sig_type=std_logic lab=crn_out}
-C {lab_pin.sym} 20 360 0 0 {name=l61 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 60 390 0 1 {name=l62 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 60 360 0 1 {name=l63 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 0 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 360 0 0 {name=MP1NO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 390 0 1 {name=l66 sig_type=std_logic lab=crn_out}
-C {lab_pin.sym} 180 360 0 0 {name=l67 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 220 330 0 1 {name=l68 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 220 360 0 1 {name=l69 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 360 0 0 {name=MN1NC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 460 330 0 1 {name=l71 sig_type=std_logic lab=crn_cm}
-C {lab_pin.sym} 420 360 0 0 {name=l72 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 460 390 0 1 {name=l73 sig_type=std_logic lab=VBCM}
-C {lab_pin.sym} 460 360 0 1 {name=l74 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 400 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 360 0 0 {name=MP1NC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 390 0 1 {name=l77 sig_type=std_logic lab=crn_cm}
-C {lab_pin.sym} 580 360 0 0 {name=l78 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 620 330 0 1 {name=l79 sig_type=std_logic lab=VBCM}
-C {lab_pin.sym} 620 360 0 1 {name=l80 sig_type=std_logic lab=VDDA}
-T {PH2: Cr across Cc} 900 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 200 0 0 {name=MN2PO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 170 0 1 {name=l83 sig_type=std_logic lab=crp_out}
-C {lab_pin.sym} 920 200 0 0 {name=l84 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 960 230 0 1 {name=l85 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 960 200 0 1 {name=l86 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 900 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=MP2PO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 230 0 1 {name=l89 sig_type=std_logic lab=crp_out}
-C {lab_pin.sym} 1080 200 0 0 {name=l90 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1120 170 0 1 {name=l91 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1120 200 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 200 0 0 {name=MN2PC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1360 170 0 1 {name=l94 sig_type=std_logic lab=crp_cm}
-C {lab_pin.sym} 1320 200 0 0 {name=l95 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 1360 230 0 1 {name=l96 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1360 200 0 1 {name=l97 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 1300 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MP2PC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 1 {name=l100 sig_type=std_logic lab=crp_cm}
-C {lab_pin.sym} 1480 200 0 0 {name=l101 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1520 170 0 1 {name=l102 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1520 200 0 1 {name=l103 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 360 0 0 {name=MN2NO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 330 0 1 {name=l105 sig_type=std_logic lab=crn_out}
-C {lab_pin.sym} 920 360 0 0 {name=l106 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 960 390 0 1 {name=l107 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 960 360 0 1 {name=l108 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 900 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 360 0 0 {name=MP2NO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 390 0 1 {name=l111 sig_type=std_logic lab=crn_out}
-C {lab_pin.sym} 1080 360 0 0 {name=l112 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1120 330 0 1 {name=l113 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1120 360 0 1 {name=l114 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 360 0 0 {name=MN2NC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1360 330 0 1 {name=l116 sig_type=std_logic lab=crn_cm}
-C {lab_pin.sym} 1320 360 0 0 {name=l117 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 1360 390 0 1 {name=l118 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1360 360 0 1 {name=l119 sig_type=std_logic lab=VSSA}
-T {12k at ss_n40, 0.6 ns on Cr} 1300 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 360 0 0 {name=MP2NC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 390 0 1 {name=l122 sig_type=std_logic lab=crn_cm}
-C {lab_pin.sym} 1480 360 0 0 {name=l123 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1520 330 0 1 {name=l124 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1520 360 0 1 {name=l125 sig_type=std_logic lab=VDDA}
-T {wire loads} 0 500 0 0 0.3 0.3 {}
-C {capa.sym} 40 600 0 0 {name=CW_outp m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 40 570 0 0 {name=l128 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 40 630 0 0 {name=l129 sig_type=std_logic lab=VSSA}
-C {capa.sym} 120 600 0 0 {name=CW_outn m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 120 570 0 0 {name=l131 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 120 630 0 0 {name=l132 sig_type=std_logic lab=VSSA}
-C {capa.sym} 200 600 0 0 {name=CW_cmc m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 200 570 0 0 {name=l134 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 200 630 0 0 {name=l135 sig_type=std_logic lab=VSSA}
-C {capa.sym} 280 600 0 0 {name=CW_vcm m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 280 570 0 0 {name=l137 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 280 630 0 0 {name=l138 sig_type=std_logic lab=VSSA}
-C {capa.sym} 360 600 0 0 {name=CW_vbcm m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 360 570 0 0 {name=l140 sig_type=std_logic lab=VBCM}
-C {lab_pin.sym} 360 630 0 0 {name=l141 sig_type=std_logic lab=VSSA}
-C {capa.sym} 440 600 0 0 {name=CW_ph1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 440 570 0 0 {name=l143 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 440 630 0 0 {name=l144 sig_type=std_logic lab=VSSA}
-C {capa.sym} 520 600 0 0 {name=CW_ph1b m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 520 570 0 0 {name=l146 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 520 630 0 0 {name=l147 sig_type=std_logic lab=VSSA}
-C {capa.sym} 600 600 0 0 {name=CW_ph2 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 600 570 0 0 {name=l149 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 600 630 0 0 {name=l150 sig_type=std_logic lab=VSSA}
-C {capa.sym} 680 600 0 0 {name=CW_ph2b m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 680 570 0 0 {name=l152 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 680 630 0 0 {name=l153 sig_type=std_logic lab=VSSA}
-C {capa.sym} 760 600 0 0 {name=CW_crp_out m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 760 570 0 0 {name=l155 sig_type=std_logic lab=crp_out}
-C {lab_pin.sym} 760 630 0 0 {name=l156 sig_type=std_logic lab=VSSA}
-C {capa.sym} 840 600 0 0 {name=CW_crp_cm m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 840 570 0 0 {name=l158 sig_type=std_logic lab=crp_cm}
-C {lab_pin.sym} 840 630 0 0 {name=l159 sig_type=std_logic lab=VSSA}
-C {capa.sym} 920 600 0 0 {name=CW_crn_out m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 920 570 0 0 {name=l161 sig_type=std_logic lab=crn_out}
-C {lab_pin.sym} 920 630 0 0 {name=l162 sig_type=std_logic lab=VSSA}
-C {capa.sym} 1000 600 0 0 {name=CW_crn_cm m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1000 570 0 0 {name=l164 sig_type=std_logic lab=crn_cm}
-C {lab_pin.sym} 1000 630 0 0 {name=l165 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -420 1 0 {name=CCP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 420 1 0 {name=CCN model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -160 1 0 {name=CRP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 160 1 0 {name=CRN model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 405 -280 2 0 {name=MN1PO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 425 -280 0 1 {name=l1 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 385 -280 0 0 {name=l2 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 235 -280 0 0 {name=MP1PO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 215 -280 0 0 {name=l3 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 255 -280 0 1 {name=l4 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 885 -280 2 0 {name=MN1PC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 905 -280 0 1 {name=l5 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 865 -280 0 0 {name=l6 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 715 -280 0 0 {name=MP1PC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 695 -280 0 0 {name=l7 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 735 -280 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 405 280 0 1 {name=MN1NO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 425 280 0 1 {name=l9 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 385 280 0 0 {name=l10 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 235 280 2 1 {name=MP1NO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 215 280 0 0 {name=l11 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 255 280 0 1 {name=l12 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 885 280 0 1 {name=MN1NC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 905 280 0 1 {name=l13 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 865 280 0 0 {name=l14 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 715 280 2 1 {name=MP1NC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 695 280 0 0 {name=l15 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 735 280 0 1 {name=l16 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 85 -280 2 0 {name=MN2PO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 105 -280 0 1 {name=l17 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 65 -280 0 0 {name=l18 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -85 -280 0 0 {name=MP2PO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -105 -280 0 0 {name=l19 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} -65 -280 0 1 {name=l20 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1205 -280 2 0 {name=MN2PC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1225 -280 0 1 {name=l21 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1185 -280 0 0 {name=l22 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1035 -280 0 0 {name=MP2PC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1015 -280 0 0 {name=l23 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 1055 -280 0 1 {name=l24 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 85 280 0 1 {name=MN2NO L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 105 280 0 1 {name=l25 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 65 280 0 0 {name=l26 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -85 280 2 1 {name=MP2NO L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -105 280 0 0 {name=l27 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} -65 280 0 1 {name=l28 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1205 280 0 1 {name=MN2NC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1225 280 0 1 {name=l29 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1185 280 0 0 {name=l30 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1035 280 2 1 {name=MP2NC L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1015 280 0 0 {name=l31 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 1055 280 0 1 {name=l32 sig_type=std_logic lab=VDDA}
+C {capa.sym} 0 660 0 0 {name=CW_outp m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 0 630 0 0 {name=l33 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 690 0 0 {name=l34 sig_type=std_logic lab=VSSA}
+C {capa.sym} 140 660 0 0 {name=CW_outn m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 140 630 0 0 {name=l35 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 140 690 0 0 {name=l36 sig_type=std_logic lab=VSSA}
+C {capa.sym} 280 660 0 0 {name=CW_cmc m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 280 630 0 0 {name=l37 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 280 690 0 0 {name=l38 sig_type=std_logic lab=VSSA}
+C {capa.sym} 420 660 0 0 {name=CW_vcm m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 420 630 0 0 {name=l39 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 420 690 0 0 {name=l40 sig_type=std_logic lab=VSSA}
+C {capa.sym} 560 660 0 0 {name=CW_vbcm m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 560 630 0 0 {name=l41 sig_type=std_logic lab=VBCM}
+C {lab_pin.sym} 560 690 0 0 {name=l42 sig_type=std_logic lab=VSSA}
+C {capa.sym} 700 660 0 0 {name=CW_ph1 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 700 630 0 0 {name=l43 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 700 690 0 0 {name=l44 sig_type=std_logic lab=VSSA}
+C {capa.sym} 840 660 0 0 {name=CW_ph1b m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 840 630 0 0 {name=l45 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 840 690 0 0 {name=l46 sig_type=std_logic lab=VSSA}
+C {capa.sym} 980 660 0 0 {name=CW_ph2 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 980 630 0 0 {name=l47 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 980 690 0 0 {name=l48 sig_type=std_logic lab=VSSA}
+C {capa.sym} 1120 660 0 0 {name=CW_ph2b m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1120 630 0 0 {name=l49 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 1120 690 0 0 {name=l50 sig_type=std_logic lab=VSSA}
+C {capa.sym} 1260 660 0 0 {name=CW_crp_out m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1260 630 0 0 {name=l51 sig_type=std_logic lab=crp_out}
+C {lab_pin.sym} 1260 690 0 0 {name=l52 sig_type=std_logic lab=VSSA}
+C {capa.sym} 0 820 0 0 {name=CW_crp_cm m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 0 790 0 0 {name=l53 sig_type=std_logic lab=crp_cm}
+C {lab_pin.sym} 0 850 0 0 {name=l54 sig_type=std_logic lab=VSSA}
+C {capa.sym} 140 820 0 0 {name=CW_crn_out m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 140 790 0 0 {name=l55 sig_type=std_logic lab=crn_out}
+C {lab_pin.sym} 140 850 0 0 {name=l56 sig_type=std_logic lab=VSSA}
+C {capa.sym} 280 820 0 0 {name=CW_crn_cm m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 280 790 0 0 {name=l57 sig_type=std_logic lab=crn_cm}
+C {lab_pin.sym} 280 850 0 0 {name=l58 sig_type=std_logic lab=VSSA}
+N -65 -310 -65 -340 {lab=OUTP}
+N -65 -340 0 -340 {lab=OUTP}
+N 0 -340 65 -340 {lab=OUTP}
+N 65 -340 65 -310 {lab=OUTP}
+N -65 -250 -65 -220 {lab=crp_out}
+N -65 -220 0 -220 {lab=crp_out}
+N 0 -220 65 -220 {lab=crp_out}
+N 65 -220 65 -250 {lab=crp_out}
+N 255 -310 255 -340 {lab=VCM}
+N 255 -340 320 -340 {lab=VCM}
+N 320 -340 385 -340 {lab=VCM}
+N 385 -340 385 -310 {lab=VCM}
+N 255 -250 255 -220 {lab=crp_out}
+N 255 -220 320 -220 {lab=crp_out}
+N 320 -220 385 -220 {lab=crp_out}
+N 385 -220 385 -250 {lab=crp_out}
+N 735 -310 735 -340 {lab=VBCM}
+N 735 -340 800 -340 {lab=VBCM}
+N 800 -340 865 -340 {lab=VBCM}
+N 865 -340 865 -310 {lab=VBCM}
+N 735 -250 735 -220 {lab=crp_cm}
+N 735 -220 800 -220 {lab=crp_cm}
+N 800 -220 865 -220 {lab=crp_cm}
+N 865 -220 865 -250 {lab=crp_cm}
+N 1055 -310 1055 -340 {lab=CMC}
+N 1055 -340 1120 -340 {lab=CMC}
+N 1120 -340 1185 -340 {lab=CMC}
+N 1185 -340 1185 -310 {lab=CMC}
+N 1055 -250 1055 -220 {lab=crp_cm}
+N 1055 -220 1120 -220 {lab=crp_cm}
+N 1120 -220 1185 -220 {lab=crp_cm}
+N 1185 -220 1185 -250 {lab=crp_cm}
+N 0 -220 0 -160 {lab=crp_out}
+N 320 -220 320 -160 {lab=crp_out}
+N 800 -220 800 -160 {lab=crp_cm}
+N 1120 -220 1120 -160 {lab=crp_cm}
+N 0 -160 320 -160 {lab=crp_out}
+N 320 -160 530 -160 {lab=crp_out}
+N 590 -160 800 -160 {lab=crp_cm}
+N 800 -160 1120 -160 {lab=crp_cm}
+N 0 -340 0 -420 {lab=OUTP}
+N 0 -420 530 -420 {lab=OUTP}
+N 590 -420 1120 -420 {lab=CMC}
+N 1120 -420 1400 -420 {lab=CMC}
+N 1400 -420 1400 0 {lab=CMC}
+N 1120 -340 1120 -420 {lab=CMC}
+N 320 -340 320 -380 {lab=VCM}
+N 800 -340 800 -380 {lab=VBCM}
+N -65 250 -65 220 {lab=crn_out}
+N -65 220 0 220 {lab=crn_out}
+N 0 220 65 220 {lab=crn_out}
+N 65 220 65 250 {lab=crn_out}
+N -65 310 -65 340 {lab=OUTN}
+N -65 340 0 340 {lab=OUTN}
+N 0 340 65 340 {lab=OUTN}
+N 65 340 65 310 {lab=OUTN}
+N 255 250 255 220 {lab=crn_out}
+N 255 220 320 220 {lab=crn_out}
+N 320 220 385 220 {lab=crn_out}
+N 385 220 385 250 {lab=crn_out}
+N 255 310 255 340 {lab=VCM}
+N 255 340 320 340 {lab=VCM}
+N 320 340 385 340 {lab=VCM}
+N 385 340 385 310 {lab=VCM}
+N 735 250 735 220 {lab=crn_cm}
+N 735 220 800 220 {lab=crn_cm}
+N 800 220 865 220 {lab=crn_cm}
+N 865 220 865 250 {lab=crn_cm}
+N 735 310 735 340 {lab=VBCM}
+N 735 340 800 340 {lab=VBCM}
+N 800 340 865 340 {lab=VBCM}
+N 865 340 865 310 {lab=VBCM}
+N 1055 250 1055 220 {lab=crn_cm}
+N 1055 220 1120 220 {lab=crn_cm}
+N 1120 220 1185 220 {lab=crn_cm}
+N 1185 220 1185 250 {lab=crn_cm}
+N 1055 310 1055 340 {lab=CMC}
+N 1055 340 1120 340 {lab=CMC}
+N 1120 340 1185 340 {lab=CMC}
+N 1185 340 1185 310 {lab=CMC}
+N 0 220 0 160 {lab=crn_out}
+N 320 220 320 160 {lab=crn_out}
+N 800 220 800 160 {lab=crn_cm}
+N 1120 220 1120 160 {lab=crn_cm}
+N 0 160 320 160 {lab=crn_out}
+N 320 160 530 160 {lab=crn_out}
+N 590 160 800 160 {lab=crn_cm}
+N 800 160 1120 160 {lab=crn_cm}
+N 0 340 0 420 {lab=OUTN}
+N 0 420 530 420 {lab=OUTN}
+N 590 420 1120 420 {lab=CMC}
+N 1120 420 1400 420 {lab=CMC}
+N 1400 420 1400 0 {lab=CMC}
+N 1120 340 1120 420 {lab=CMC}
+N 320 340 320 380 {lab=VCM}
+N 800 340 800 380 {lab=VBCM}
+C {lab_pin.sym} 320 -380 0 0 {name=l59 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 800 -380 0 0 {name=l60 sig_type=std_logic lab=VBCM}
+C {lab_pin.sym} 0 -420 0 0 {name=l61 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 -160 0 0 {name=l62 sig_type=std_logic lab=crp_out}
+C {lab_pin.sym} 1120 -160 0 1 {name=l63 sig_type=std_logic lab=crp_cm}
+C {lab_pin.sym} 320 380 0 0 {name=l64 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 800 380 0 0 {name=l65 sig_type=std_logic lab=VBCM}
+C {lab_pin.sym} 0 420 0 0 {name=l66 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 0 160 0 0 {name=l67 sig_type=std_logic lab=crn_out}
+C {lab_pin.sym} 1120 160 0 1 {name=l68 sig_type=std_logic lab=crn_cm}
+C {lab_pin.sym} 1400 0 0 1 {name=l69 sig_type=std_logic lab=CMC}
+T {12k at ss_n40, 0.6 ns on Cr} 20 -200 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 340 -200 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 820 -200 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 1140 -200 0 0 0.2 0.2 {}
+T {75 fF, halves CM error per cycle} 500 -210 0 0 0.2 0.2 {}
+T {75 fF, 3/20 of load} 500 -470 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 20 205 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 340 205 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 820 205 0 0 0.2 0.2 {}
+T {12k at ss_n40, 0.6 ns on Cr} 1140 205 0 0 0.2 0.2 {}
+T {75 fF, matches CRP} 500 200 0 0 0.2 0.2 {}
+T {75 fF, matches CCP} 500 460 0 0 0.2 0.2 {}
+T {sense} 540 -510 0 0 0.25 0.25 {}
+T {PH1: charge Cr to VCM - VBCM} 200 -60 0 0 0.25 0.25 {}
+T {PH2: Cr across Cc} 200 10 0 0 0.25 0.25 {}
+T {refresh} 620 -110 0 0 0.25 0.25 {}
+T {wire loads} 0 590 0 0 0.3 0.3 {}
