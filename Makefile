@@ -23,7 +23,7 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep gain-spread size-ota crossings clean
+.PHONY: all netlists fixtures seq layout layout-png plots test unit signoff main tgsw-sweep gain-spread size-ota crossings clean
 
 all: netlists fixtures seq layout
 
@@ -72,6 +72,30 @@ layout-png: doc/plots/core_layout.png
 
 doc/plots/core_layout.png: doc/plots/layout_png.py $(GDS)
 	$(PYTHON_EXE) doc/plots/layout_png.py $@ $(GDS)
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+
+# Outside CI. plots.py starts its own runs under build/plots, two at a time,
+# and draws with Debian's matplotlib. MODEL_SPECTRUM names the model's
+# spectrum data, two columns of frequency and dBFS.
+PLOT_PYTHON    := /usr/bin/python3
+MODEL_SPECTRUM ?=
+XVFB           := xvfb-run -a -s "-screen 0 1600x1000x24"
+
+plots: all layout-png build/plots/ota_schematic.png
+	$(PLOT_PYTHON) doc/plots/plots.py --out doc/plots --schematic build/plots/ota_schematic.png \
+		$(if $(MODEL_SPECTRUM),--model-spectrum $(MODEL_SPECTRUM))
+
+# xschem exits 0 when its export fails, so the picture is removed first and
+# must exist afterwards.
+build/plots/ota_schematic.png: xschem/ota.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	$(XVFB) xschem --rcfile $(XSCHEMRC) -q --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command 'xschem print png $(abspath $@) 1320 700 100 -390 1190 190; exit' $<
+	@test -s $@
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim
