@@ -231,7 +231,7 @@ def plot_noise(run, out):
 
     top = shares[:NOISE_BARS]
     rest = total - sum(power for _, power in top)
-    names = [name for name, _ in top] + ["all others"]
+    names = [name if "/" in name else f"{name} (bench)" for name, _ in top] + ["all others"]
     percent = [100 * power / total for _, power in top] + [100 * rest / total]
     fig, axis = figure(1, 4.2)
     axis.barh(range(len(names))[::-1], percent, color=["tab:blue"] * len(top) + ["0.6"])
