@@ -6,11 +6,11 @@ import re
 
 import numpy as np
 
-GAIN_LINE = re.compile(r"^cm (\S+) level (\S+) gain_db (\S+)$")
-GAIN_POINTS = 15
-PART = re.compile(r"^onoise[._](.+)$")
+GAIN_LINE     = re.compile(r"^cm (\S+) level (\S+) gain_db (\S+)$")
+GAIN_POINTS   = 15
+PART          = re.compile(r"^onoise[._](.+)$")
 SOURCE_SUFFIX = re.compile(r"(\.msky130_fd_pr__[a-z0-9_]+\..+|_thermal|_1overf)$")
-TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
+TRAPEZOID     = getattr(np, "trapezoid", None) or np.trapz
 
 
 class CurveError(Exception):

@@ -30,16 +30,16 @@ from curves import CurveError as PlotError
 from curves import gain_points, noise_shares, printed_totals, read_parts
 from waves import MeasureError, column, read_table
 
-CONFIG = "signoff/keen-hold.toml"
-PLOTS_CONFIG = "doc/plots/plots.toml"
-RUNS_DIR = "build/plots"
-EXTRACTED = "OTA core extracted, other blocks schematic"
-SCHEMATIC = "every block schematic"
-BAND_V = 0.5e-3
+CONFIG          = "signoff/keen-hold.toml"
+PLOTS_CONFIG    = "doc/plots/plots.toml"
+RUNS_DIR        = "build/plots"
+EXTRACTED       = "OTA core extracted, other blocks schematic"
+SCHEMATIC       = "every block schematic"
+BAND_V          = 0.5e-3
 SETTLE_LIMIT_NS = 20
-GAIN_LIMIT_DB = 80
-NOISE_BARS = 16
-DPI = 100
+GAIN_LIMIT_DB   = 80
+NOISE_BARS      = 16
+DPI             = 100
 
 
 # ------------------------------------------------------------------------------
@@ -75,10 +75,10 @@ class Run:
 
 
 RUNS = {
-    "settle": Run("settle_ss_85", CONFIG, "settle", ["ss_85"]),
-    "loop": Run("loop_tt", CONFIG, "loop", ["tt"]),
-    "gain": Run("gain", CONFIG, "gain", ["tt", "ss_85", "ff_n40"]),
-    "noise": Run("noise_tt_85", PLOTS_CONFIG, "noise_parts", ["tt"], ["--at", "temp=85", "--schematic"], SCHEMATIC),
+    "settle": Run("settle_ss_85", CONFIG,       "settle",      ["ss_85"]),
+    "loop":   Run("loop_tt",      CONFIG,       "loop",        ["tt"]),
+    "gain":   Run("gain",         CONFIG,       "gain",        ["tt", "ss_85", "ff_n40"]),
+    "noise":  Run("noise_tt_85",  PLOTS_CONFIG, "noise_parts", ["tt"], ["--at", "temp=85", "--schematic"], SCHEMATIC),
 }
 
 
