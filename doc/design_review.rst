@@ -72,14 +72,16 @@ schematic netlists (no layout exists yet).
      - major
      - Faulty stages use gain 0.5 and a 0.25 V output offset. The datasheet
        states the self-test's detection limits.
-     - seq_bench row. The testbench is not built yet and stands in
-       signoff/pending.
+     - seq_bench row: tb/seq_tb.sv runs the sequencer around the stage
+       model with a good stage, gain 0.5, an output stuck at the common
+       mode and a 0.25 V output offset, and drops TEST or asserts RST_N at
+       28 points of the sequence. SEQ_RUN
    * - R7
      - Swapping the positive step's expected bits (1,1) changes nothing.
      - major
      - The planted logic fault swaps the zero step's expected bits instead.
-     - The faults check. The fault is not planted yet and stands in
-       signoff/pending.
+     - The faults check: tests/faults/zero_step_bits.patch, aimed at
+       seq_bench. F4_RUN
    * - R8
      - Circuit faults patched into a drawn leaf's schematic never reach the
        extracted netlist that is simulated.
