@@ -42,106 +42,112 @@ C {capa.sym} 620 1060 0 0 {name=CW14 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 760 1060 0 0 {name=CW15 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 900 1060 0 0 {name=CW16 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 1040 1060 0 0 {name=CW17 m=1 value=5f lvs_ignore=open}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -260 0 0 {name=M5 L=0.5 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {folding source: 400 uA, 1.35x tail} 315 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -160 0 0 {name=M6 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt cascode: 0.15 V vdsat at 1.1 V out} 315 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -40 0 0 {name=M8 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt cascode: gate below 1.2 V} 315 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 80 0 0 {name=M10 L=1 W=14 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fixed sink: 14 replica fingers} 120 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 80 0 1 {name=M12 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CMC sink: 12 replica fingers} 330 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -260 0 1 {name=M4 L=0.5 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {folding source: 400 uA, 1.35x tail} 960 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -160 0 1 {name=M7 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt cascode: 0.15 V vdsat at 1.1 V out} 960 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -40 0 1 {name=M9 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt cascode: gate below 1.2 V} 960 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 80 0 1 {name=M11 L=1 W=14 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fixed sink: 14 replica fingers} 960 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 80 0 0 {name=M13 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CMC sink: 12 replica fingers} 700 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -120 0 0 {name=M2 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input: 145 uA at gm/Id 18} 420 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -120 0 1 {name=M1 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input: 145 uA at gm/Id 18} 650 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=M3 L=0.5 W=116 nf=58 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail: 290 uA, replica fingers} 620 15 0 0 0.2 0.2 {}
-N 300 -320 600 -320 {lab=VDDA}
-N 600 -320 900 -320 {lab=VDDA}
-C {lab_pin.sym} 600 -320 0 1 {name=l1001 sig_type=std_logic lab=VDDA}
-N 300 -320 300 -290 {lab=VDDA}
-N 900 -320 900 -290 {lab=VDDA}
-N 300 160 400 160 {lab=VSSA}
-N 400 160 600 160 {lab=VSSA}
-N 600 160 800 160 {lab=VSSA}
-N 800 160 900 160 {lab=VSSA}
-C {lab_pin.sym} 600 160 0 1 {name=l1002 sig_type=std_logic lab=VSSA}
-N 300 110 300 160 {lab=VSSA}
-N 400 110 400 160 {lab=VSSA}
-N 800 110 800 160 {lab=VSSA}
-N 900 110 900 160 {lab=VSSA}
-N 600 30 600 160 {lab=VSSA}
-N 300 -230 300 -210 {lab=SPP}
-N 300 -210 300 -190 {lab=SPP}
-N 300 -210 560 -210 {lab=SPP}
-N 560 -210 560 -150 {lab=SPP}
-C {lab_pin.sym} 300 -210 0 0 {name=l1003 sig_type=std_logic lab=SPP}
-N 900 -230 900 -210 {lab=SPN}
-N 900 -210 900 -190 {lab=SPN}
-N 900 -210 640 -210 {lab=SPN}
-N 640 -210 640 -150 {lab=SPN}
-C {lab_pin.sym} 900 -210 0 1 {name=l1004 sig_type=std_logic lab=SPN}
-N 300 -130 300 -100 {lab=OUTP}
-N 300 -100 300 -70 {lab=OUTP}
-C {lab_pin.sym} 300 -100 0 0 {name=l1005 sig_type=std_logic lab=OUTP}
-N 900 -130 900 -100 {lab=OUTN}
-N 900 -100 900 -70 {lab=OUTN}
-C {lab_pin.sym} 900 -100 0 1 {name=l1006 sig_type=std_logic lab=OUTN}
-N 300 -10 300 30 {lab=SNP}
-N 300 30 300 50 {lab=SNP}
-N 300 30 400 30 {lab=SNP}
-N 400 30 400 50 {lab=SNP}
-C {lab_pin.sym} 300 30 0 0 {name=l1007 sig_type=std_logic lab=SNP}
-N 900 -10 900 30 {lab=SNN}
-N 900 30 900 50 {lab=SNN}
-N 900 30 800 30 {lab=SNN}
-N 800 30 800 50 {lab=SNN}
-C {lab_pin.sym} 900 30 0 1 {name=l1008 sig_type=std_logic lab=SNN}
-N 560 -90 560 -60 {lab=TAIL}
-N 640 -90 640 -60 {lab=TAIL}
-N 560 -60 600 -60 {lab=TAIL}
-N 600 -60 640 -60 {lab=TAIL}
-N 600 -60 600 -30 {lab=TAIL}
-C {lab_pin.sym} 600 -60 0 1 {name=l1009 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 260 -260 0 0 {name=l1010 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 940 -260 0 1 {name=l1011 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 260 -160 0 0 {name=l1012 sig_type=std_logic lab=GPP}
-C {lab_pin.sym} 940 -160 0 1 {name=l1013 sig_type=std_logic lab=GPN}
-C {lab_pin.sym} 260 -40 0 0 {name=l1014 sig_type=std_logic lab=GNP}
-C {lab_pin.sym} 940 -40 0 1 {name=l1015 sig_type=std_logic lab=GNN}
-C {lab_pin.sym} 260 80 0 0 {name=l1016 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 940 80 0 1 {name=l1017 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 440 80 0 1 {name=l1018 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 760 80 0 0 {name=l1019 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 520 -120 0 0 {name=l1020 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 680 -120 0 1 {name=l1021 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 560 0 0 0 {name=l1022 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 300 -260 0 1 {name=l1023 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 900 -260 0 1 {name=l1024 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 300 -160 0 1 {name=l1025 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 900 -160 0 1 {name=l1026 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 300 -40 0 1 {name=l1027 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 900 -40 0 1 {name=l1028 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 300 80 0 1 {name=l1029 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 900 80 0 1 {name=l1030 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 400 80 0 1 {name=l1031 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 800 80 0 1 {name=l1032 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 640 -120 0 1 {name=l1033 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 560 -120 0 1 {name=l1034 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 600 0 0 1 {name=l1035 sig_type=std_logic lab=VSSA}
-T {folding-source load, mirrored about the input pair} 240 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -260 0 0 {name=M5 L=0.5 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {folding source: 400 uA, 1.35x tail} 270 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -160 0 0 {name=M6 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt cascode: 0.15 V vdsat at 1.1 V out} 270 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -40 0 0 {name=M8 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt cascode: gate below 1.2 V} 270 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 80 0 0 {name=M10 L=1 W=14 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed sink: 14 replica fingers} 270 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 80 0 0 {name=M12 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMC sink: 12 replica fingers} 480 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -260 0 1 {name=M4 L=0.5 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {folding source: 400 uA, 1.35x tail} 1010 -295 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -160 0 1 {name=M7 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt cascode: 0.15 V vdsat at 1.1 V out} 1010 -195 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -40 0 1 {name=M9 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt cascode: gate below 1.2 V} 1010 -75 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 80 0 1 {name=M11 L=1 W=14 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed sink: 14 replica fingers} 1010 45 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 830 80 0 1 {name=M13 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMC sink: 12 replica fingers} 800 45 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 -120 0 0 {name=M2 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input: 145 uA at gm/Id 18} 500 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 810 -120 0 1 {name=M1 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input: 145 uA at gm/Id 18} 780 -155 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M3 L=0.5 W=116 nf=58 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail: 290 uA, replica fingers} 650 -35 0 0 0.2 0.2 {}
+N 260 -320 640 -320 {lab=VDDA}
+N 640 -320 1020 -320 {lab=VDDA}
+C {lab_pin.sym} 640 -320 0 1 {name=l1001 sig_type=std_logic lab=VDDA}
+N 260 -320 260 -290 {lab=VDDA}
+N 1020 -320 1020 -290 {lab=VDDA}
+N 260 160 470 160 {lab=VSSA}
+N 470 160 640 160 {lab=VSSA}
+N 640 160 810 160 {lab=VSSA}
+N 810 160 1020 160 {lab=VSSA}
+C {lab_pin.sym} 640 160 0 1 {name=l1002 sig_type=std_logic lab=VSSA}
+N 260 110 260 160 {lab=VSSA}
+N 470 110 470 160 {lab=VSSA}
+N 810 110 810 160 {lab=VSSA}
+N 1020 110 1020 160 {lab=VSSA}
+N 640 30 640 160 {lab=VSSA}
+N 260 -230 260 -210 {lab=SPP}
+N 260 -210 260 -190 {lab=SPP}
+N 260 -210 490 -210 {lab=SPP}
+N 490 -210 490 -150 {lab=SPP}
+C {lab_pin.sym} 260 -210 0 0 {name=l1003 sig_type=std_logic lab=SPP}
+N 1020 -230 1020 -210 {lab=SPN}
+N 1020 -210 1020 -190 {lab=SPN}
+N 1020 -210 790 -210 {lab=SPN}
+N 790 -210 790 -150 {lab=SPN}
+C {lab_pin.sym} 1020 -210 0 1 {name=l1004 sig_type=std_logic lab=SPN}
+N 260 -130 260 -100 {lab=OUTP}
+N 260 -100 260 -70 {lab=OUTP}
+C {lab_pin.sym} 260 -100 0 0 {name=l1005 sig_type=std_logic lab=OUTP}
+N 1020 -130 1020 -100 {lab=OUTN}
+N 1020 -100 1020 -70 {lab=OUTN}
+C {lab_pin.sym} 1020 -100 0 1 {name=l1006 sig_type=std_logic lab=OUTN}
+N 260 -10 260 30 {lab=SNP}
+N 260 30 260 50 {lab=SNP}
+N 260 30 470 30 {lab=SNP}
+N 470 30 470 50 {lab=SNP}
+C {lab_pin.sym} 260 30 0 0 {name=l1007 sig_type=std_logic lab=SNP}
+N 1020 -10 1020 30 {lab=SNN}
+N 1020 30 1020 50 {lab=SNN}
+N 1020 30 810 30 {lab=SNN}
+N 810 30 810 50 {lab=SNN}
+C {lab_pin.sym} 1020 30 0 1 {name=l1008 sig_type=std_logic lab=SNN}
+N 490 -90 490 -60 {lab=TAIL}
+N 490 -60 640 -60 {lab=TAIL}
+N 790 -90 790 -60 {lab=TAIL}
+N 790 -60 640 -60 {lab=TAIL}
+N 640 -60 640 -30 {lab=TAIL}
+C {lab_pin.sym} 640 -60 0 1 {name=l1009 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 220 -260 0 0 {name=l1010 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1060 -260 0 1 {name=l1011 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 -160 0 0 {name=l1012 sig_type=std_logic lab=GPP}
+C {lab_pin.sym} 1060 -160 0 1 {name=l1013 sig_type=std_logic lab=GPN}
+C {lab_pin.sym} 220 -40 0 0 {name=l1014 sig_type=std_logic lab=GNP}
+C {lab_pin.sym} 1060 -40 0 1 {name=l1015 sig_type=std_logic lab=GNN}
+C {lab_pin.sym} 220 80 0 0 {name=l1016 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1060 80 0 1 {name=l1017 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 430 80 0 0 {name=l1018 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 850 80 0 1 {name=l1019 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 450 -120 0 0 {name=l1020 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 830 -120 0 1 {name=l1021 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 600 0 0 0 {name=l1022 sig_type=std_logic lab=VBT}
+N 260 -260 260 -290 {lab=VDDA}
+N 1020 -260 1020 -290 {lab=VDDA}
+N 260 80 260 110 {lab=VSSA}
+N 470 80 470 110 {lab=VSSA}
+N 810 80 810 110 {lab=VSSA}
+N 1020 80 1020 110 {lab=VSSA}
+N 640 0 640 30 {lab=VSSA}
+N 260 -160 350 -160 {lab=VDDA}
+C {lab_pin.sym} 350 -160 0 1 {name=l1023 sig_type=std_logic lab=VDDA}
+N 1020 -160 930 -160 {lab=VDDA}
+C {lab_pin.sym} 930 -160 0 0 {name=l1024 sig_type=std_logic lab=VDDA}
+N 260 -40 350 -40 {lab=VSSA}
+C {lab_pin.sym} 350 -40 0 1 {name=l1025 sig_type=std_logic lab=VSSA}
+N 1020 -40 930 -40 {lab=VSSA}
+C {lab_pin.sym} 930 -40 0 0 {name=l1026 sig_type=std_logic lab=VSSA}
+N 490 -120 640 -120 {lab=VSSA}
+N 640 -120 790 -120 {lab=VSSA}
+N 640 -120 640 -95 {lab=VSSA}
+C {lab_pin.sym} 640 -95 0 1 {name=l1027 sig_type=std_logic lab=VSSA}
+T {folding-source load, mirrored about the input pair} 280 -370 0 0 0.25 0.25 {}
 C {lab_pin.sym} 200 870 0 0 {name=l53 sig_type=std_logic lab=SPN}
 C {lab_pin.sym} 200 930 0 0 {name=l54 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 340 870 0 0 {name=l55 sig_type=std_logic lab=INP}
