@@ -77,6 +77,7 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 | cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback |
 | tgsw | xschem/tgsw.sch | lvt transmission gate with half-size dummies |
 | tgsw_input | xschem/tgsw_input.sch | wide-PMOS lvt bottom-plate gate of the signal input, flat on-resistance at ss_n40 |
+| tgsw_level | xschem/tgsw_level.sch | bottom-plate gate of the VCM and quarter-scale taps |
 | cmp | xschem/cmp.sch | differential-difference StrongARM comparator with set-reset latch |
 | clkgen | xschem/clkgen.sch | non-overlapping phases, early PH1E, gated comparator clock, one sampling phase per source from PH1 and SEL (sky130_fd_sc_hd cells) |
 | ota_gb | spice/ota_gb.spice | the OTA with both boosters and the route loads between them |
