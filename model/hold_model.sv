@@ -1,0 +1,181 @@
+// =============================================================================
+// hold_model.sv -- real-number model of the gain-of-two hold stage
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
+                   input real VIN, input real VQ, output real VOUT);
+
+  // ---------------------------------------------------------------------------
+  // Parameters, from +params=FILE with +NAME=value overrides
+  // ---------------------------------------------------------------------------
+
+  localparam int COUNT = 14;
+  string names [COUNT] = '{"cap_gain", "a0", "beta", "slew_v_ns", "wn_mhz", "zeta",
+                           "doublet_mhz", "doublet_frac", "offset_v", "noise_v",
+                           "hold_delay_ns", "step_ps", "seed", "stuck"};
+  real   values[COUNT];
+  bit    given [COUNT];
+
+  real    cap_gain, a0, beta, slew_v_ns, wn_mhz, zeta, doublet_mhz, doublet_frac;
+  real    offset_v, noise_v, hold_delay_ns, step_ps;
+  integer seed;
+  bit     stuck;
+
+  function automatic int index_of(string name);
+    for (int i = 0; i < COUNT; i++)
+      if (names[i] == name) return i;
+    return -1;
+  endfunction
+
+  task automatic read_parameters();
+    string  path, line, name;
+    real    value;
+    integer handle, fields, number;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "hold_model: no +params=FILE given");
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "hold_model: cannot open %s", path);
+
+    number = 0;
+    while ($fgets(line, handle)) begin
+      number++;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin
+          if (i == 0) line = "";
+          else        line = line.substr(0, i - 1);
+          break;
+        end
+      name = "";
+      fields = $sscanf(line, "%s %f", name, value);
+      if (name == "") continue;
+      if (fields != 2)
+        $fatal(1, "hold_model: %s:%0d: expected a name and a number", path, number);
+      if (index_of(name) < 0)
+        $fatal(1, "hold_model: %s:%0d: unknown parameter %s", path, number, name);
+      values[index_of(name)] = value;
+      given[index_of(name)]  = 1;
+    end
+    $fclose(handle);
+
+    for (int i = 0; i < COUNT; i++)
+      if ($value$plusargs({names[i], "=%f"}, value)) begin
+        values[i] = value;
+        given[i]  = 1;
+      end
+
+    // seed and stuck may be left out; every figure of the stage may not
+    if (!given[index_of("seed")])  values[index_of("seed")]  = 1;
+    if (!given[index_of("stuck")]) values[index_of("stuck")] = 0;
+    for (int i = 0; i < COUNT; i++)
+      if (!given[i] && names[i] != "seed" && names[i] != "stuck")
+        $fatal(1, "hold_model: parameter %s missing from %s", names[i], path);
+
+    cap_gain      = values[index_of("cap_gain")];
+    a0            = values[index_of("a0")];
+    beta          = values[index_of("beta")];
+    slew_v_ns     = values[index_of("slew_v_ns")];
+    wn_mhz        = values[index_of("wn_mhz")];
+    zeta          = values[index_of("zeta")];
+    doublet_mhz   = values[index_of("doublet_mhz")];
+    doublet_frac  = values[index_of("doublet_frac")];
+    offset_v      = values[index_of("offset_v")];
+    noise_v       = values[index_of("noise_v")];
+    hold_delay_ns = values[index_of("hold_delay_ns")];
+    step_ps       = values[index_of("step_ps")];
+    seed          = $rtoi(values[index_of("seed")]);
+    stuck         = values[index_of("stuck")] != 0;
+
+    if (a0 <= 0 || beta <= 0 || slew_v_ns <= 0 || wn_mhz <= 0 || zeta <= 0 || step_ps < 1
+        || doublet_mhz <= 0 || noise_v < 0 || hold_delay_ns < 0)
+      $fatal(1, "hold_model: a0, beta, slew, wn, zeta, doublet and step must be positive");
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Loop constants
+  // ---------------------------------------------------------------------------
+
+  // Two-pole loop: the output node integrates at wu and a second pole p2
+  // sits inside the amplifier, so wn^2 = wu*p2 and 2*zeta*wn = p2.
+  localparam real TWO_PI = 6.283185307179586;
+
+  real static_gain, wn, pole2, unity, tau_doublet, dt, slew;
+
+  initial begin
+    read_parameters();
+    static_gain = cap_gain / (1.0 + 1.0 / (a0 * beta));
+    wn          = TWO_PI * wn_mhz * 1e6;
+    pole2       = 2.0 * zeta * wn;
+    unity       = wn / (2.0 * zeta);
+    tau_doublet = 1.0 / (TWO_PI * doublet_mhz * 1e6);
+    dt          = step_ps * 1e-12;
+    slew        = slew_v_ns * 1e9;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Phases
+  // ---------------------------------------------------------------------------
+
+  // hold is the model's PH2; a rising CLK with HOLDX high keeps it.
+  logic hold  = 0;
+  logic track = 0;
+  real  sampled, target, began;
+  integer draw;
+
+  always @(posedge CLK)
+    if (!HOLDX) begin
+      hold  <= 0;
+      track <= 1;
+    end
+
+  // A fall after a skipped track phase starts no new sample.
+  always @(negedge CLK) begin : sample
+    if (!track) disable sample;
+    track <= 0;
+    case (SEL)
+      2'b00: sampled = VIN;
+      2'b01: sampled = 0.0;
+      2'b10: sampled = VQ;
+      2'b11: sampled = -VQ;
+    endcase
+    draw   = $dist_normal(seed, 0, 1000000);
+    target = static_gain * (sampled + offset_v + noise_v * draw / 1.0e6);
+    #(hold_delay_ns * 1000.0);
+    if (!CLK) begin
+      hold  <= 1;
+      began = $realtime * 1e-12;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Settling in hold
+  // ---------------------------------------------------------------------------
+
+  // The output rate is the integrator's, held within the slew rate, and the
+  // inner state is clamped with it so that it does not wind up while slewing.
+  // The doublet is a slow share of the step that the loop follows late.
+  real output_v = 0.0, inner = 0.0, error, rate, goal;
+
+  always begin
+    @(posedge hold);
+    output_v = 0.0;
+    inner    = 0.0;
+    while (hold) begin
+      #(step_ps);
+      goal   = target * (1.0 - doublet_frac * $exp(-($realtime * 1e-12 - began) / tau_doublet));
+      error  = goal - output_v;
+      inner  = inner + (1.0 - $exp(-pole2 * dt)) * (error - inner);
+      if (inner * unity > slew)  inner = slew / unity;
+      if (inner * unity < -slew) inner = -slew / unity;
+      rate   = unity * inner;
+      output_v = output_v + dt * rate;
+    end
+    output_v = 0.0;
+  end
+
+  assign VOUT = (stuck || !hold) ? 0.0 : output_v;
+
+endmodule
