@@ -23,7 +23,8 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep gain-spread size-ota crossings clean
+.PHONY: all netlists fixtures seq layout layout-png test unit signoff main tgsw-sweep gain-spread size-ota crossings \
+        model-spectrum model-ramp model-fault clean
 
 all: netlists fixtures seq layout
 
@@ -143,6 +144,35 @@ size-ota: $(SIM)
 # crossings/crossings.toml, two at a time, and the record lists the misses.
 crossings: all
 	crossings/run.sh
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+
+# Outside CI. The model bench runs once at each corner whose parameters a
+# record needs, and every record keeps the failures of its corners.
+WORST    ?= ss_85
+MODELSRC := model/hold_model.sv model/hold_tb.sv model/model_bench.py measure/model_params.py \
+            $(wildcard benches/*.sp benches/fixtures/*.spice spice/*.spice)
+
+build/model/%.params: $(SIM) $(GDS) build/seq/seq.vvp $(MODELSRC)
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $* --out build/model/$*-run > build/model/$*-bench.txt
+	cp build/model/$*-run/spec/model/$*/hold_model.params $@
+
+# spectrum_CORNER.txt beside the record holds each bin in dBFS for plots
+model-spectrum model-ramp: model-%: all
+	@mkdir -p build/model doc/records
+	status=0; { echo "# make model-$* WORST=$(WORST)"; \
+	for corner in tt $(WORST); do \
+	  echo "## $$corner"; \
+	  if ! $(MAKE) --no-print-directory build/model/$$corner.params > build/model/$$corner-make.txt 2>&1; then \
+	    echo "model bench failed:"; tail -4 build/model/$$corner-make.txt; status=1; continue; fi; \
+	  grep "^model $$corner:" build/model/$$corner-bench.txt; \
+	  $(PYTHON) model/long_record.py $(subst spectrum,sine,$*) --params build/model/$$corner.params \
+	    --folder build/model/$*_$$corner --write build/model/spectrum_$$corner.txt 2>&1 || status=1; \
+	done; } > build/model/$*.txt; \
+	cp build/model/$*.txt doc/records/model_$*.txt; cat build/model/$*.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -156,8 +156,9 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
 
   // The output rate is the integrator's, held within the slew rate, and the
   // inner state is clamped with it so that it does not wind up while slewing.
-  // The doublet is a slow share of the step that the loop follows late.
-  real output_v = 0.0, inner = 0.0, error, rate, goal;
+  // The loop's goal creeps up by the doublet's share on the doublet's own
+  // time constant, which the loop then follows.
+  real output_v = 0.0, inner = 0.0, goal, error, rate, elapsed;
 
   always begin
     @(posedge hold);
@@ -165,12 +166,13 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
     inner    = 0.0;
     while (hold) begin
       #(step_ps);
-      goal   = target * (1.0 - doublet_frac * $exp(-($realtime * 1e-12 - began) / tau_doublet));
-      error  = goal - output_v;
-      inner  = inner + (1.0 - $exp(-pole2 * dt)) * (error - inner);
+      elapsed  = $realtime * 1e-12 - began;
+      goal     = target * (1.0 - doublet_frac * $exp(-elapsed / tau_doublet));
+      error    = goal - output_v;
+      inner    = inner + (1.0 - $exp(-pole2 * dt)) * (error - inner);
       if (inner * unity > slew)  inner = slew / unity;
       if (inner * unity < -slew) inner = -slew / unity;
-      rate   = unity * inner;
+      rate     = unity * inner;
       output_v = output_v + dt * rate;
     end
     output_v = 0.0;
