@@ -174,5 +174,24 @@ model-spectrum model-ramp: model-%: all
 	done; } > build/model/$*.txt; \
 	cp build/model/$*.txt doc/records/model_$*.txt; cat build/model/$*.txt; exit $$status
 
+# The planted bias fault, on a patched copy of the committed tree built from
+# source, against the tree itself: model parameters at tt
+model-fault: all
+	@mkdir -p build/fault doc/records
+	rm -rf build/fault/tree build/fault/clean build/fault/patched
+	mkdir -p build/fault/tree
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/fault/tree
+	patch -d build/fault/tree -p1 < tests/faults/bias_tail.patch
+	$(MAKE) -C build/fault/tree all > build/fault/make.txt 2>&1
+	status=0; { echo "# make model-fault"; \
+	echo "## tree"; \
+	signoff sim $(CONFIG) model --corner tt --out build/fault/clean 2>&1 || status=1; \
+	cat build/fault/clean/spec/model/tt/hold_model.params 2>/dev/null; \
+	echo "## tree with tests/faults/bias_tail.patch"; \
+	(cd build/fault/tree && signoff sim $(CONFIG) model --corner tt --out ../patched) 2>&1 || status=1; \
+	cat build/fault/patched/spec/model/tt/hold_model.params 2>/dev/null; \
+	} > build/fault/model.txt; \
+	cp build/fault/model.txt doc/records/model_fault_bias_tail.txt; cat build/fault/model.txt; exit $$status
+
 clean:
 	rm -rf build
