@@ -18,15 +18,14 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
   real   values[COUNT];
   bit    given [COUNT];
 
-  real    cap_gain, a0, beta, slew_v_ns, wn_mhz, zeta, doublet_mhz, doublet_frac;
-  real    offset_v, noise_v, hold_delay_ns, step_ps;
-  integer seed;
-  bit     stuck;
-
   function automatic int index_of(string name);
     for (int i = 0; i < COUNT; i++)
       if (names[i] == name) return i;
     return -1;
+  endfunction
+
+  function automatic real value_of(string name);
+    return values[index_of(name)];
   endfunction
 
   task automatic read_parameters();
@@ -74,24 +73,12 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
       if (!given[i] && names[i] != "seed" && names[i] != "stuck")
         $fatal(1, "hold_model: parameter %s missing from %s", names[i], path);
 
-    cap_gain      = values[index_of("cap_gain")];
-    a0            = values[index_of("a0")];
-    beta          = values[index_of("beta")];
-    slew_v_ns     = values[index_of("slew_v_ns")];
-    wn_mhz        = values[index_of("wn_mhz")];
-    zeta          = values[index_of("zeta")];
-    doublet_mhz   = values[index_of("doublet_mhz")];
-    doublet_frac  = values[index_of("doublet_frac")];
-    offset_v      = values[index_of("offset_v")];
-    noise_v       = values[index_of("noise_v")];
-    hold_delay_ns = values[index_of("hold_delay_ns")];
-    step_ps       = values[index_of("step_ps")];
-    seed          = $rtoi(values[index_of("seed")]);
-    stuck         = values[index_of("stuck")] != 0;
-
-    if (a0 <= 0 || beta <= 0 || slew_v_ns <= 0 || wn_mhz <= 0 || zeta <= 0 || step_ps < 1
-        || doublet_mhz <= 0 || noise_v < 0 || hold_delay_ns < 0)
-      $fatal(1, "hold_model: a0, beta, slew, wn, zeta, doublet and step must be positive");
+    foreach (names[i])
+      if (values[i] < 0 && names[i] != "offset_v")
+        $fatal(1, "hold_model: %s is negative", names[i]);
+    if (value_of("a0") == 0 || value_of("beta") == 0 || value_of("wn_mhz") == 0 || value_of("zeta") == 0
+        || value_of("slew_v_ns") == 0 || value_of("doublet_mhz") == 0 || value_of("step_ps") < 1)
+      $fatal(1, "hold_model: a0, beta, wn, zeta, slew, doublet and step must be above zero");
   endtask
 
   // ---------------------------------------------------------------------------
@@ -102,17 +89,24 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
   // sits inside the amplifier, so wn^2 = wu*p2 and 2*zeta*wn = p2.
   localparam real TWO_PI = 6.283185307179586;
 
-  real static_gain, wn, pole2, unity, tau_doublet, dt, slew;
+  real    static_gain, wn, pole2, unity, slew, tau_doublet, doublet_frac, step_ps, dt;
+  integer seed;
+  bit     stuck;
 
   initial begin
     read_parameters();
-    static_gain = cap_gain / (1.0 + 1.0 / (a0 * beta));
-    wn          = TWO_PI * wn_mhz * 1e6;
-    pole2       = 2.0 * zeta * wn;
-    unity       = wn / (2.0 * zeta);
-    tau_doublet = 1.0 / (TWO_PI * doublet_mhz * 1e6);
-    dt          = step_ps * 1e-12;
-    slew        = slew_v_ns * 1e9;
+    static_gain  = value_of("cap_gain") / (1.0 + 1.0 / (value_of("a0") * value_of("beta")));
+    wn           = TWO_PI * value_of("wn_mhz") * 1e6;
+    pole2        = 2.0 * value_of("zeta") * wn;
+    unity        = wn / (2.0 * value_of("zeta"));
+    slew         = value_of("slew_v_ns") * 1e9;
+
+    tau_doublet  = 1.0 / (TWO_PI * value_of("doublet_mhz") * 1e6);
+    doublet_frac = value_of("doublet_frac");
+    step_ps      = value_of("step_ps");
+    dt           = step_ps * 1e-12;
+    seed         = $rtoi(value_of("seed"));
+    stuck        = value_of("stuck") != 0;
   end
 
   // ---------------------------------------------------------------------------
@@ -142,8 +136,8 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
       2'b11: sampled = -VQ;
     endcase
     draw   = $dist_normal(seed, 0, 1000000);
-    target = static_gain * (sampled + offset_v + noise_v * draw / 1.0e6);
-    #(hold_delay_ns * 1000.0);
+    target = static_gain * (sampled + value_of("offset_v") + value_of("noise_v") * draw / 1.0e6);
+    #(value_of("hold_delay_ns") * 1000.0);
     if (!CLK) begin
       hold  <= 1;
       began = $realtime * 1e-12;
