@@ -170,7 +170,8 @@ model-spectrum model-ramp: model-%: all
 	    echo "model bench failed:"; tail -4 build/model/$$corner-make.txt; status=1; continue; fi; \
 	  grep "^model $$corner:" build/model/$$corner-bench.txt; \
 	  $(PYTHON) model/long_record.py $(subst spectrum,sine,$*) --params build/model/$$corner.params \
-	    --folder build/model/$*_$$corner --write build/model/spectrum_$$corner.txt 2>&1 || status=1; \
+	    --folder build/model/$*_$$corner $(if $(filter spectrum,$*),--write build/model/spectrum_$$corner.txt) \
+	    2>&1 || status=1; \
 	done; } > build/model/$*.txt; \
 	cp build/model/$*.txt doc/records/model_$*.txt; cat build/model/$*.txt; exit $$status
 

@@ -49,6 +49,22 @@ raised from 1 H to 10 kH, because at 1 H the summing nodes drifted 0.2 mV
 during the step and moved its final value. The whole bench then gave 0.63 ns
 at tt (run build/mdl/tt4).
 
+At ff_n40 the first run of attempt 3 failed, because no share up to 0.6
+settled the slew bench step as late (9.85 ns at 0.6 against 9.99 ns, run
+build/mdl/ffn40). The search now goes up to 0.95, and the share found there
+is 0.68.
+
+## Results
+
+The table below gives the figures of attempt 3 from `signoff sim
+signoff/keen-hold.toml model --corner CORNER`, with the OTA core extracted.
+
+| Corner | Model (ns) | Transistors (ns) | Difference (ns) | Slow share | Run |
+|---|---:|---:|---:|---:|---|
+| tt | 13.24 | 13.87 | 0.63 | 0.41 | build/mdl/tt4 |
+| ss_85 | 17.33 | 18.32 | 0.99 | 0.28 | build/mdl/ss85 |
+| ff_n40 | 9.99 | 10.12 | 0.13 | 0.68 | build/mdl/ffn40b |
+
 ## Remaining
 
 The model does not reproduce the first nanosecond of the hold, where the
