@@ -108,8 +108,8 @@ def test_figures_of_a_log():
 def test_pwl_sources_of_a_deck():
     text = (CASES / "model_pwl.sp").read_text()
     times, values = pwl_source(text, "vclk", {"vddd": 1.8})
-    assert list(times * 1e9) == pytest.approx([0, 5, 5.3, 30, 30.3, 55, 55.3])
-    assert list(values) == pytest.approx([0, 0, 1.8, 1.8, 0, 0, 1.8])
+    assert list(times * 1e9) == pytest.approx([0, 5, 5.3, 30, 30.3, 55, 55.3, 80, 80.3])
+    assert list(values) == pytest.approx([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0])
     times, values = pwl_source(text, "vinn", {})
     assert values[-1] == pytest.approx(0.725)
 
