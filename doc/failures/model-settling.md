@@ -45,9 +45,11 @@ Attempt 3 fits the time constant of the slew bench's tail (error from 1% to
 step that follows it so that the model settles a lone step as late as the
 slew bench. The share is 0.41 at tt, so the slow part is not a small doublet
 but most of the late settling. The slew bench fixtures also had to be
-raised from 1 H to 10 kH, because at 1 H the summing nodes drifted 0.2 mV
-during the step and moved its final value. The whole bench then gave 0.63 ns
-at tt (run build/mdl/tt4).
+raised from 1 H, because at 1 H the summing nodes drifted 0.2 mV during the
+step and moved its final value. The whole bench then gave 0.63 ns at tt (run
+build/mdl/tt4, fixtures at 10 kH). With the bias fault planted, 10 kH stalled
+the slew bench's first time step, so the fixtures are now 100 H, which moved
+the slew bench's settling time at tt by 0.01 ns, and the run is 60 ns long.
 
 At ff_n40 the first run of attempt 3 failed, because no share up to 0.6
 settled the slew bench step as late (9.85 ns at 0.6 against 9.99 ns, run
