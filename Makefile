@@ -80,14 +80,17 @@ doc/plots/core_layout.png: doc/plots/layout_png.py $(GDS)
 
 # Outside CI. plots.py starts its own runs under build/plots, two at a time,
 # and draws with Debian's matplotlib. MODEL_SPECTRUM names the model's
-# spectrum data, two columns of frequency and dBFS.
+# spectrum of make model-spectrum.
 PLOT_PYTHON    := /usr/bin/python3
-MODEL_SPECTRUM ?=
+MODEL_SPECTRUM ?= build/model/spectrum_tt.txt
 XVFB           := xvfb-run -a -s "-screen 0 1600x1000x24"
 
-plots: all layout-png build/plots/ota_schematic.png
+plots: all layout-png build/plots/ota_schematic.png $(MODEL_SPECTRUM)
 	$(PLOT_PYTHON) doc/plots/plots.py --out doc/plots --schematic build/plots/ota_schematic.png \
-		$(if $(MODEL_SPECTRUM),--model-spectrum $(MODEL_SPECTRUM))
+		--model-spectrum $(MODEL_SPECTRUM)
+
+build/model/spectrum_%.txt:
+	$(MAKE) model-spectrum
 
 # xschem exits 0 when its export fails, so the picture is removed first and
 # must exist afterwards.

@@ -31,7 +31,7 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
   task automatic read_parameters();
     string  path, line, name;
     real    value;
-    integer handle, fields, number;
+    integer handle, fields, number, cut;
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "hold_model: no +params=FILE given");
@@ -42,12 +42,11 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
     number = 0;
     while ($fgets(line, handle)) begin
       number++;
+      cut = -1;
       for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          if (i == 0) line = "";
-          else        line = line.substr(0, i - 1);
-          break;
-        end
+        if (cut < 0 && line[i] == "#") cut = i;
+      if (cut == 0)     line = "";
+      else if (cut > 0) line = line.substr(0, cut - 1);
       name = "";
       fields = $sscanf(line, "%s %f", name, value);
       if (name == "") continue;
