@@ -54,10 +54,16 @@ schematic netlists (no layout exists yet).
      - A first-order settling model agrees with the transistors within
        1.5 ns only between about 61 and 65 degrees of margin.
      - major
-     - The model uses second-order settling from the loop bench's crossover
-       and margin, with a doublet term from boostloop.
-     - model_agree row. The model is not built yet and stands in
-       signoff/pending.
+     - The model settles as a two-pole loop with ωn and ζ from the loop
+       bench's crossover and margin, limited to the slew rate. A doublet at
+       the booster crossover from boostloop could not make it settle as late
+       as the transistors, because that crossover is as fast as the main
+       loop. The slow part comes with the large step, so its time constant
+       and share are taken from the slew bench, a block transient of the
+       amplifier in the hold network (doc/failures/model-settling.md).
+     - model_agree row, met at every corner in the whole ``.ci/run`` on a
+       clean clone of commit a407126: 0.69 ns at tt and 1.31 ns at ss_n40,
+       the worst.
    * - R5
      - The boosters' own common-mode loops had no stability figure, and the
        CMFB was measured only in hold, its easier network.
@@ -75,13 +81,16 @@ schematic netlists (no layout exists yet).
      - seq_bench row: tb/seq_tb.sv runs the sequencer around the stage
        model with a good stage, gain 0.5, an output stuck at the common
        mode and a 0.25 V output offset, and drops TEST or asserts RST_N at
-       28 points of the sequence. SEQ_RUN
+       28 points of the sequence. It gave no failures in the whole
+       ``.ci/run`` on a clean clone of commit a407126.
    * - R7
      - Swapping the positive step's expected bits (1,1) changes nothing.
      - major
      - The planted logic fault swaps the zero step's expected bits instead.
      - The faults check: tests/faults/zero_step_bits.patch, aimed at
-       seq_bench. F4_RUN
+       seq_bench, caught in the whole ``.ci/run`` on a clean clone of
+       commit a407126. A run of the patched copy on its own gave 58
+       failures.
    * - R8
      - Circuit faults patched into a drawn leaf's schematic never reach the
        extracted netlist that is simulated.
@@ -89,8 +98,15 @@ schematic netlists (no layout exists yet).
      - Circuit faults go where the simulated netlist keeps them, in the
        ota_gb wiring and in bias.
      - The faults check. The booster polarity fault is planted in the ota_gb
-       wiring and caught by boostp_pm with the core extracted; the bias tail
-       fault is not planted yet and stands in signoff/pending.
+       wiring and caught by boostp_pm with the core extracted. The bias tail
+       fault sets the VBT branch source of bias to a quarter of its width,
+       which halves the model's crossover (83.4 to 42.7 MHz) and slew rate
+       (0.121 to 0.055 V/ns) at tt (`make model-fault`,
+       doc/records/model_fault_bias_tail.txt). It also lowers the gain at
+       fast devices, 1.62 V and 85 C, from 81.1 to 77.0 dB, so it is aimed
+       at the row gain_ff_low_supply_hot, one 30 s run (`signoff sim` of
+       gain on a patched copy). settle catches it too (27.3 ns at tt) at
+       about twenty times the cost. F2_CI
    * - R9
      - With boostp's inputs swapped, a symmetric DC solution still exists and
        the 1 Hz gain can even rise.

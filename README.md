@@ -14,7 +14,7 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
 
 ## 1. Results
 
-The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit d66e2a1, on 2026-12-22. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". The model does not exist yet. Worst is the worst corner's figure, and noise runs at 85 C at each corner.
+The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit a407126, on 2026-12-22. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -22,14 +22,14 @@ The table below gives the rows of the specification and the project's own rows a
 | settle_16 (stretch) | ≤ 16 ns | 18.32 ns | ss_85 | core extracted | missed |
 | gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 83.63 dB | ss_85 | core extracted | met |
 | gain_90 (stretch) | ≥ 90 dB | 83.63 dB | ss_85 | core extracted | missed |
-| pm, main loop | ≥ 60 deg | 76.4 deg | ss_n40 | core extracted | met |
+| pm, main loop | ≥ 60 deg | 76.41 deg | ss_n40 | core extracted | met |
 | settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.024 % | ss_85 | core extracted | met |
 | noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 197.4 uV | ff_n40 | core extracted | met |
 | power at tt | ≤ 2.4 mW | 2.21 mW | tt | core extracted | met |
 | selftest_pass | 1 | 1 | all | core extracted | met |
 | selftest_clocks | ≤ 32 | 17 | all | core extracted | met |
 | selftest_mismatch, 6 samples | 1 | 1 | tt | core extracted | met |
-| model_agree | ≤ 1.5 ns | | | | not built, pending |
+| model_agree | ≤ 1.5 ns | 1.31 ns | ss_n40 | model against core extracted | met |
 | function_tt | ≤ 0.5 LSB | 0.354 LSB | tt | core extracted | met |
 | function | ≤ 1 LSB | 0.740 LSB | ff_n40 | core extracted | met |
 | startup | ≤ 2000 ns | 356 ns | ss_n40 | core extracted | met |
@@ -39,17 +39,21 @@ The table below gives the rows of the specification and the project's own rows a
 | boostp_cm_pm | ≥ 45 deg | 59.5 deg | ff_n40 | core extracted | met |
 | boostn_cm_pm | ≥ 45 deg | 83.1 deg | tt | core extracted | met |
 | offset, sigma of 30 samples (reported) | none | 3.70 mV | tt | core extracted | reported |
-| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | | | | not built, pending |
+| seq_bench, failures of the sequencer testbench | 0 | 0 | no corner | RTL around the model | met |
+| seq_reset, outputs X or Z after reset | 0 | 0 | no corner | RTL in Icarus | met |
+| seq_route, violations after routing | 0 | 0 | slow and fast views | stock flow | met |
+| seq_setup | ≥ 0 ns | 13.03 ns | slow and fast views | stock flow | met |
+| seq_hold | ≥ 0 ns | 0.113 ns | slow and fast views | stock flow | met |
 | sinad, 8.125 MHz sine (project) | ≥ 62 dB | 71.0 dB | ss_n40 | core extracted | met |
 | function_cm, output common mode (project) | ≤ 20 mV | 12.7 mV | ff_n40 | core extracted | met |
 | gain at ff, 1.62 V, 85 C (project) | ≥ 80 dB | 81.1 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
 | tgsw_ron, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 1171 ohm | ss_n40 | schematic | met |
 | clkgen gaps (project) | 0.3 to 1.5 ns | 0.52 to 1.42 ns | ff_n40, ss_n40 | schematic | met |
-| cmp_decision at 5 mV (project) | ≤ 2 ns | 1.51 ns | ss_n40 | schematic | met |
+| cmp_decision at 5 mV (project) | ≤ 2 ns | 1.39 ns | ss_n40 | schematic | met |
 | cmp_eval_current (project) | ≤ 2 uA | 0.005 uA | ss_85 | schematic | met |
 | clkgen_power (project) | ≤ 150 uW | 122 uW | ff_n40 | schematic | met |
 
-The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending. The same CI run signed off the drawn core with `signoff run signoff/ota_gb.toml` (SIGNOFF PASS): DRC and LVS clean on all three blocks, the planted tail-contact fault caught, and core_gain at 83.6 dB worst (ss_85, extracted).
+The run ended SIGNOFF PASS for both configurations. signoff/ota_gb.toml signed off the drawn core (DRC and LVS clean on all three blocks, the planted tail-contact fault caught, core_gain at 83.6 dB worst at ss_85, extracted). signoff/keen-hold.toml met all 38 rows that gate and caught its three planted faults: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and, in that run, the quarter-width bias tail through settle. The bias tail fault has since been aimed at the row gain_ff_low_supply_hot, which it takes from 81.1 to 77.0 dB in one run at one corner, because settle reran a 960 ns transient at four corners. The stretch rows settle_16 and gain_90 are printed as missed and gate nothing.
 
 ## 2. Use
 
@@ -62,7 +66,7 @@ make test
 
 `signoff` is a tool the project needs. It is installed on the chip machines and judges every figure against the locked limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The build needs xschem, Icarus Verilog, ngspice 45 with its XSPICE code models, Magic (the drawn core), and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages that the Python measurements use (python3-numpy, python3-pytest).
+The build needs xschem, Icarus Verilog 13, ngspice 45 with its XSPICE code models, Magic (the drawn core), Yosys, OpenROAD and KLayout with the OpenROAD flow scripts under /opt/orfs/flow (the sequencer's flow), and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages that the Python measurements use (python3-numpy, python3-pytest).
 
 ## 3. Blocks
 
@@ -116,11 +120,17 @@ Every run reads the current leaf netlists from build/xschem and writes sized cop
 
 The committed record is from the schematic one change before the present one, which added a twelfth finger to each common-mode sink (10 uA a side, which moves only the common-mode control level). Its proposal was not taken into the schematics. It lowers the settling time constant at ss_85 from 2.31 to 1.93 ns with wider input devices, more tail current and wider folding sources, but raises the hold noise at ff_n40 from 139.6 to 149.1 uV and the core current by 0.11 mA. The schematic keeps its noise margin instead (the noise row is the tighter of the two, and settling stays within the 20 ns row with the core extracted), so the record's cost of 0.48 for the schematic is almost all the 1.9 ns target on tau at ss_85, which is a design aim and not a row.
 
-## 6. Documents
+## 6. Model and sequencer
 
-doc/design_review.rst keeps the findings of the plan's review and the runs that cover them. doc/failures/ holds a short note for each design failure met on the way, with its cause and fix.
+model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow share, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches, writes the parameter file into its run folder, runs the model and the transistors on the settle stimulus and prints both settling times and agree_ns. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault.
 
-## 7. CI
+The sequencer's testbench (tb/seq_tb.sv, `make seq-bench`) runs rtl/seq.sv around the model with a good stage and with faulty ones (gain 0.5, output stuck at the common mode, 0.25 V output offset), drops TEST and asserts RST_N at every half clock of the sequence, and prints failures. tb/seq_reset_tb.sv (`make seq-reset`) counts outputs that are X or Z after reset. flow/seq_flow.sh (`make seq-flow`) takes the sequencer through the stock OpenROAD flow on sky130hd with a 50 ns clock, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a 5% derate, into build/flow, and prints the routing violations and the worst setup and hold slack. All three are command benches of signoff/keen-hold.toml.
+
+## 7. Documents
+
+doc/datasheet.md is the IP's datasheet, with its curves in doc/plots/ (generated by `make plots`, outside CI). doc/design_review.rst keeps the findings of the plan's review and the runs that cover them. doc/failures/ holds a short note for each design failure met on the way, with its cause and fix.
+
+## 8. CI
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints signoff/pending.
 

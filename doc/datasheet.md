@@ -71,7 +71,50 @@ The range crossings (fast devices at 1.62 V and 85 C, slow devices with low pass
 
 ## 4. Electrical characteristics
 
-ELECTRICAL
+The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit a407126 (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
+
+| Parameter | Limit | Typical | Worst | At | Source |
+|---|---|---|---|---|---|
+| Settling to 0.05% of a 1.0 Vpp step | ≤ 20 ns | 13.87 ns | 18.32 ns | ss_85 | core extracted |
+| Settling, stretch goal | ≤ 16 ns | 13.87 ns | 18.32 ns (missed) | ss_85 | core extracted |
+| Settling tail, 20 to 100 ns of the hold | ≤ 0.05 % | 0.0019 % | 0.024 % | ss_85 | core extracted |
+| DC open-loop gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 90.50 dB | 83.63 dB | ss_85 | core extracted |
+| DC open-loop gain, stretch goal | ≥ 90 dB | 90.50 dB | 83.63 dB (missed) | ss_85 | core extracted |
+| DC open-loop gain, fast devices at 1.62 V and 85 C (project) | ≥ 80 dB | | 81.10 dB | ff_n40, 1.62 V, 85 C | core extracted |
+| Main loop phase margin, hold network | ≥ 60 deg | 78.81 deg | 76.41 deg | ss_n40 | core extracted |
+| CMFB loop phase margin, lower of track and hold | ≥ 45 deg | 90.01 deg | 89.43 deg | ff_n40 | core extracted |
+| boostp loop phase margin | ≥ 45 deg | 65.49 deg | 64.23 deg | ff_n40 | core extracted |
+| boostn loop phase margin | ≥ 45 deg | 60.68 deg | 59.77 deg | ff_n40 | core extracted |
+| boostp common-mode loop phase margin | ≥ 45 deg | 63.26 deg | 59.49 deg | ff_n40 | core extracted |
+| boostn common-mode loop phase margin | ≥ 45 deg | 83.11 deg | 83.11 deg | tt | core extracted |
+| Input-referred sampled noise at 85 C (estimate from .noise) | ≤ 220 uV | 187.1 uV | 197.4 uV | ff_n40 | core extracted |
+| Power from both supplies and IBIAS at 20 MS/s | ≤ 2.4 mW | 2.21 mW | | tt only | core extracted |
+| Held error against twice the input, offset removed, typical corner | ≤ 0.5 LSB | 0.354 LSB | | tt | core extracted |
+| Held error against twice the input, offset removed | ≤ 1 LSB | 0.354 LSB | 0.740 LSB | ff_n40 | core extracted |
+| Held output common-mode error (project) | ≤ 20 mV | 12.30 mV | 12.68 mV | ff_n40 | core extracted |
+| SINAD, 0.5 V peak output sine at 8.125 MHz, 32 samples (project) | ≥ 62 dB | 78.64 dB | 70.98 dB | ss_n40 | core extracted |
+| Start-up to every held output within 1 LSB | ≤ 2000 ns | 305.6 ns | 355.8 ns | ss_n40 | core extracted |
+| Untrimmed input-referred offset, sigma of 30 mismatch samples | reported | 3.70 mV | | tt | core extracted |
+| Self-test reports pass | 1 | 1 | 1 | every corner | core extracted |
+| Clocks from TEST rising to DONE rising | ≤ 32 | 17 | 17 | every corner | core extracted |
+| Self-test passes in every mismatch sample (6 samples) | 1 | 1 | 1 | tt | core extracted |
+| Model and transistors agree on the 0.05% settling time | ≤ 1.5 ns | 0.69 ns | 1.31 ns | ss_n40 | model against core extracted |
+| Comparator decision at 5 mV overdrive (project) | ≤ 2 ns | 0.94 ns | 1.39 ns | ss_n40 | schematic |
+| Comparator decides both signs of 5 mV (project) | 1 | 1 | 1 | every corner | schematic |
+| Comparator VDDA current after its decision (project) | ≤ 2 uA | 0.0022 uA | 0.0054 uA | ss_85 | schematic |
+| Switch on-resistance, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 394 ohm | 1171 ohm | ss_n40 | schematic |
+| Shorter PH1 to PH2 gap (project) | ≥ 0.3 ns | 0.71 ns | 0.52 ns | ff_n40 | schematic |
+| Longer PH1 to PH2 gap (project) | ≤ 1.5 ns | 0.85 ns | 1.42 ns | ss_n40 | schematic |
+| PH1E ahead of PH1 (project) | ≥ 0.3 ns | 0.52 ns | 0.37 ns | ff_n40 | schematic |
+| Clock generator power (project) | ≤ 150 uW | 102.2 uW | 121.6 uW | ff_n40 | schematic |
+| CMFB control level error with the outputs 50 mV high (project) | ±20 mV | -9.29 mV | -9.77 mV | ff_n40 | schematic |
+| Sequencer testbench failures | 0 | 0 | | no corner | RTL around the model, Icarus |
+| Outputs X or Z after reset | 0 | 0 | | no corner | RTL, Icarus |
+| Violations after detailed routing | 0 | 0 | | slow and fast views | stock OpenROAD flow |
+| Worst setup slack, 50 ns clock, 5% derate | ≥ 0 ns | 13.03 ns | | slow view | stock OpenROAD flow |
+| Worst hold slack, 5% derate | ≥ 0 ns | 0.113 ns | | fast view | stock OpenROAD flow |
+
+The range crossings of section 3 met every row they ran (doc/records/crossings.txt, schematic netlists).
 
 ## 5. Clock phases and timing
 
@@ -86,7 +129,7 @@ The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switche
 
 SEL and HOLDX change only on the falling edge of CLK, inside a hold phase, so a gated phase never glitches. With HOLDX high the next rising edge clocks the comparators instead of starting a track phase, so the hold is extended by a whole period and the comparators see a settled output.
 
-TIMING
+The sequencer's timing was closed by flow/seq_flow.sh in the stock OpenROAD flow on sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, a 5% derate and a 50 ns clock. The kit has no fast view above 1.95 V, so the derate and a 0.1 ns hold margin cover the last 30 mV of the 1.98 V corner. In the whole `.ci/run` on a clean clone of commit a407126 the flow gave 13.03 ns of setup slack and 0.113 ns of hold slack with no routing violations, for 106 cells after synthesis.
 
 ## 6. Self-test
 
@@ -124,13 +167,20 @@ The sequencer's testbench (tb/seq_tb.sv, row seq_bench) runs it around the stage
 
 The testbench also drops TEST at each of 28 half-clock points of the sequence, and checks that normal mode (SEL = 00, HOLDX = 0) returns within two clocks and that DONE never rises. It asserts RST_N at the same 28 points and checks that the sequence, with TEST still high after the release, runs again and passes.
 
-SELFTEST
+In the whole `.ci/run` on a clean clone of commit a407126 the whole circuit on transistors (core extracted) passed its self-test at every corner in 17 clocks, with the positive step held at 249.2 to 250.1 mV. Six mismatch samples at tt all passed, with the positive step at 244.4 to 254.9 mV.
 
 ## 7. Layout
 
-The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas below are from `signoff run signoff/ota_gb.toml` in LAYOUT_RUN.
+The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas below are from `signoff run signoff/ota_gb.toml` in the whole `.ci/run` on a clean clone of commit a407126.
 
-LAYOUT_TABLE
+| Block | Area |
+|---|---|
+| ota | 11154 um² |
+| boostp | 2411 um² |
+| boostn | 3017 um² |
+| core | 16582 um² |
+
+The same run passed DRC and LVS on all three blocks and held the extracted core's own gain above 80 dB at every corner (83.63 dB worst, ss_85).
 
 Each block has its PMOS rows in one n-well inside an n-tap guard ring, above its NMOS rows inside a p-tap guard ring. The matched groups are drawn as follows.
 
@@ -160,11 +210,63 @@ The gain error sits around -0.4 LSB in every sample. That part is systematic (th
 
 ## 9. Held error for a near-Nyquist sine
 
-NYQUIST
+The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit a407126, the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
+
+| Corner | SINAD | Largest held error | Sampling lag that gives that error |
+|---|---|---|---|
+| tt | 78.6 dB | 14.2 LSB | 0.55 ns |
+| ss_n40 | 71.0 dB | 28.8 LSB | 1.10 ns |
+| ss_85 | 76.3 dB | 24.4 LSB | 0.93 ns |
+| ff_n40 | 74.8 dB | 8.4 LSB | 0.32 ns |
+
+The held error is almost all a fixed lag of the track network (the time constant of the source resistance, the input gate and the 0.6 pF it charges), computed here as error / (2π · 8.125 MHz · 0.5 V). A fixed lag shifts the sampling instant and adds no distortion, so the SINAD, which is what a converter sees, stays above 70 dB at every corner.
 
 ## 10. Model
 
-MODEL
+model/hold_model.sv is a timed real-number model of the stage for system simulation in Icarus. It samples the selected input at the fall of CLK, starts the hold after the clock generator's delay, and settles the held value as a two-pole loop whose rate is limited to the slew rate. A slow share of the step follows a time constant of its own, and the static gain, the offset and a kT/C noise draw per sample set the final value. The equations are as follows.
+
+| Quantity | Model |
+|---|---|
+| final value | (Cs + Cf)/Cf / (1 + 1/(A0·β)) · (sampled input + offset + noise draw) |
+| loop | integrator at ωu = ωn/(2ζ) behind a second pole p2 = 2ζωn, output rate clamped to the slew rate |
+| slow share | the loop's goal approaches the final value as 1 - k·exp(-t/τs) |
+| noise | Gaussian draw per sample with a fixed seed, sigma from the noise bench |
+
+Every parameter is measured at the corner by the model bench (model/model_bench.py, row model_agree) from the block benches, through the same extracted core and schematics as the other rows. None is typed in.
+
+| Parameter | Source |
+|---|---|
+| A0 | gain bench, lowest DC gain over the output range |
+| β | loop bench, DC loop gain over the amplifier's gain |
+| ωn, ζ | loop bench crossover and phase margin, fitted as a two-pole loop |
+| slew rate | slew bench (amplifier in the hold network, 75 fC into each summing node), mean rate from 20 to 60% of the step |
+| τs, k | slew bench, time constant of the tail from 1% to 0.1% of the step, and the share that settles that step as late as the transistors |
+| offset | offset bench, systematic only (no mismatch sample) |
+| noise | noise bench at the corner's own temperature |
+| hold delay | CLK fall to the 50% rise of PH2 in the settle run |
+
+The slow share is large (0.27 at ss_85 to 0.70 at ff_n40), so it is not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the three attempts). The model then settles the whole IP's full-scale steps within 1.5 ns of the transistors at every corner, as listed below from the whole `.ci/run` on a clean clone of commit a407126.
+
+| Corner | Model | Transistors | agree_ns | Slew rate | Slow share |
+|---|---|---|---|---|---|
+| tt | 13.18 ns | 13.87 ns | 0.69 ns | 0.121 V/ns | 0.42 |
+| ss_n40 | 14.68 ns | 15.99 ns | 1.31 ns | 0.104 V/ns | 0.52 |
+| ss_85 | 17.42 ns | 18.32 ns | 0.90 ns | 0.093 V/ns | 0.27 |
+| ff_n40 | 9.94 ns | 10.12 ns | 0.18 ns | 0.158 V/ns | 0.70 |
+
+The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched, and this is most of the remaining difference. Its gain is one constant, so it shows no gain nonlinearity.
+
+The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures.
+
+| Figure | tt | ss_85 |
+|---|---|---|
+| SNDR, kT/C noise and offset on | 60.4 dB | 59.9 dB |
+| SFDR | 84.8 dB | 84.4 dB |
+| noise floor per bin | -93.5 dBFS | -93.0 dBFS |
+| ramp, largest deviation from the end-point line, noise off | 0.00001 LSB | 0.0015 LSB |
+| ramp, same with noise on | 1.53 LSB | 1.61 LSB |
+
+The SNDR is set by the noise, about 170 uV referred to the input, which is within the noise row's 220 uV. The spectrum at tt is shown in section 11.
 
 ## 11. Curves
 
@@ -186,8 +288,12 @@ The noise split at tt and 85 C (schematic) shows the input pair, the top-plate s
 
 ![Noise contributions](plots/noise_parts_tt_85.png)
 
-MODEL_SPECTRUM
+The model's output spectrum at tt (`make model-spectrum`, 4096 samples, kT/C noise and offset on) shows the noise floor, with no spur within 84 dB of the signal.
+
+![Model spectrum](plots/model_spectrum.png)
 
 ## 12. Open items
 
-OPEN
+Two stretch goals of the specification are missed and stay open. Settling at ss_85 takes 18.32 ns against the stretch goal of 16 ns (the row itself is 20 ns), and the DC gain at ss_85 is 83.63 dB against the stretch goal of 90 dB (the row is 80 dB). Both are printed as missed in every run and gate nothing.
+
+Only the OTA core is drawn. Every other block (bias, cmfb, the switches, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 10). The self-test's limits are given in section 6.
