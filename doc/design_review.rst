@@ -62,7 +62,7 @@ schematic netlists (no layout exists yet).
        and share are taken from the slew bench, a block transient of the
        amplifier in the hold network (doc/failures/model-settling.md).
      - model_agree row, met at every corner in the whole ``.ci/run`` on a
-       clean clone of commit a407126: 0.69 ns at tt and 1.31 ns at ss_n40,
+       clean clone of commit 213d19e: 0.69 ns at tt and 1.31 ns at ss_n40,
        the worst.
    * - R5
      - The boosters' own common-mode loops had no stability figure, and the
@@ -82,14 +82,14 @@ schematic netlists (no layout exists yet).
        model with a good stage, gain 0.5, an output stuck at the common
        mode and a 0.25 V output offset, and drops TEST or asserts RST_N at
        28 points of the sequence. It gave no failures in the whole
-       ``.ci/run`` on a clean clone of commit a407126.
+       ``.ci/run`` on a clean clone of commit 213d19e.
    * - R7
      - Swapping the positive step's expected bits (1,1) changes nothing.
      - major
      - The planted logic fault swaps the zero step's expected bits instead.
      - The faults check: tests/faults/zero_step_bits.patch, aimed at
        seq_bench, caught in the whole ``.ci/run`` on a clean clone of
-       commit a407126. A run of the patched copy on its own gave 58
+       commit 213d19e. A run of the patched copy on its own gave 58
        failures.
    * - R8
      - Circuit faults patched into a drawn leaf's schematic never reach the
@@ -106,7 +106,8 @@ schematic netlists (no layout exists yet).
        fast devices, 1.62 V and 85 C, from 81.1 to 77.0 dB, so it is aimed
        at the row gain_ff_low_supply_hot, one 30 s run (`signoff sim` of
        gain on a patched copy). settle catches it too (27.3 ns at tt) at
-       about twenty times the cost. F2_CI
+       about twenty times the cost. Caught in the whole ``.ci/run``
+       on a clean clone of commit 213d19e.
    * - R9
      - With boostp's inputs swapped, a symmetric DC solution still exists and
        the 1 Hz gain can even rise.
@@ -135,7 +136,7 @@ schematic netlists (no layout exists yet).
        8 cores, with little margin.
      - minor
      - The README records the measured CI wall time and the longest run.
-     - README, section 6.
+     - README, section 8.
 
 2. Second review
 ================

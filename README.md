@@ -14,7 +14,7 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
 
 ## 1. Results
 
-The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit a407126, on 2026-12-22. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
+The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit 213d19e, on 2026-12-22. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The table below gives the rows of the specification and the project's own rows a
 | cmp_eval_current (project) | ≤ 2 uA | 0.005 uA | ss_85 | schematic | met |
 | clkgen_power (project) | ≤ 150 uW | 122 uW | ff_n40 | schematic | met |
 
-The run ended SIGNOFF PASS for both configurations. signoff/ota_gb.toml signed off the drawn core (DRC and LVS clean on all three blocks, the planted tail-contact fault caught, core_gain at 83.6 dB worst at ss_85, extracted). signoff/keen-hold.toml met all 38 rows that gate and caught its three planted faults: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and, in that run, the quarter-width bias tail through settle. The bias tail fault has since been aimed at the row gain_ff_low_supply_hot, which it takes from 81.1 to 77.0 dB in one run at one corner, because settle reran a 960 ns transient at four corners. The stretch rows settle_16 and gain_90 are printed as missed and gate nothing.
+The run ended SIGNOFF PASS for both configurations. signoff/ota_gb.toml signed off the drawn core (DRC and LVS clean on all three blocks, the planted tail-contact fault caught, core_gain at 83.6 dB worst at ss_85, extracted). signoff/keen-hold.toml met all 38 rows that gate and caught its three planted faults: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (gain_ff_low_supply_hot). The stretch rows settle_16 and gain_90 are printed as missed, gate nothing, and stand in signoff/pending with their figures.
 
 ## 2. Use
 
@@ -134,4 +134,4 @@ doc/datasheet.md is the IP's datasheet, with its curves in doc/plots/ (generated
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints signoff/pending.
 
-One whole `.ci/run` on a clean clone of commit d66e2a1, with only a read-only copy of the shared folder beside it and an empty HOME, took 1259 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench. Read from the times of its run folders, the longest single run was the power bench at tt (393 s, a 2 us transient of the whole IP), followed by function at ff_n40 and ss_n40 (256 and 246 s) and the sine bench (up to 242 s). The startup bench took 127 to 156 s a corner, against 483 s at ff_n40 before its time step control was changed. The benches of that run used about 143 CPU-minutes, so a 2-core machine is expected to need a little over an hour.
+One whole `.ci/run` on a clean clone of commit 213d19e, with an empty HOME, took 1257 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench: 1160 s for the rows of signoff/keen-hold.toml and 30 s for its faults. Read from the times of its run folders, the longest single run was the power bench at tt (414 s, a 2 us transient of the whole IP), followed by function at each corner (246 to 265 s) and the model bench's transistor settle run (218 to 247 s). The model bench took 269 to 300 s a corner. The spec runs of that CI used about 159 CPU-minutes, so a 2-core machine is expected to need about 80 minutes. The whole run of the commit before, a407126, took 1928 s with the same figures: 1504 s for the rows and 332 s for the faults, because the bias tail fault then reran the settle bench at four corners, two at a time.

@@ -18,17 +18,19 @@ The stage is a flip-around circuit with bottom-plate sampling. While CLK is high
 
 The blocks are listed below.
 
-| Block | Job | Current at tt |
-|---|---|---|
-| ota | NMOS lvt input pair 48/0.15 um, PMOS folding sources, lvt PMOS and NMOS cascodes, sinks of which a share is steered by CMC | 290 uA tail, 400 uA each folding source |
-| boostp | PMOS-input booster driving the NMOS cascode gates, own common-mode loop | |
-| boostn | NMOS-input booster driving the PMOS cascode gates, own common-mode loop | |
-| bias | cascode bias, VCMI and VBCM from the 20 uA bench current | |
-| cmfb | switched-capacitor common-mode feedback | no static current |
-| tgsw, tgsw_input, tgsw_level | lvt transmission gates with half-size dummies | |
-| cmp (two) | differential-difference StrongARM comparators, test mode only | clocked |
-| clkgen | non-overlapping phases, early PH1E, sampling phases per source, CMPCK | |
-| seq | self-test sequencer, SystemVerilog | |
+| Block | Job |
+|---|---|
+| ota | NMOS lvt input pair (48/0.15 um, 290 uA tail), PMOS folding sources of 400 uA each, lvt PMOS and NMOS cascodes, sinks of which a share is steered by CMC |
+| boostp | PMOS-input booster driving the NMOS cascode gates, with its own common-mode loop |
+| boostn | NMOS-input booster driving the PMOS cascode gates, with its own common-mode loop |
+| bias | cascode bias, VCMI and VBCM from the 20 uA reference current |
+| cmfb | switched-capacitor common-mode feedback, no static current |
+| tgsw, tgsw_input, tgsw_level | lvt transmission gates: tgsw (top plates, hold-phase bottom plates, output reset) with half-size dummies, tgsw_input for the signal and tgsw_level for VCM and the taps in track, both without dummies |
+| cmp (two) | differential-difference StrongARM comparators, clocked in test mode only |
+| clkgen | non-overlapping phases, early PH1E, sampling phases per source, CMPCK (sky130_fd_sc_hd cells) |
+| seq | self-test sequencer, SystemVerilog |
+
+The whole IP draws 2.21 mW at tt from both supplies and IBIAS (section 4).
 
 The core schematic is shown below (xschem/ota.sch, exported by xschem through `make plots`). The two boosters regulate the cascode gates GNP, GNN and GPP, GPN from the cascode sources SNP, SNN and SPP, SPN.
 
@@ -71,7 +73,7 @@ The range crossings (fast devices at 1.62 V and 85 C, slow devices with low pass
 
 ## 4. Electrical characteristics
 
-The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit a407126 (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
+The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit 213d19e (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
 
 | Parameter | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
@@ -129,7 +131,7 @@ The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switche
 
 SEL and HOLDX change only on the falling edge of CLK, inside a hold phase, so a gated phase never glitches. With HOLDX high the next rising edge clocks the comparators instead of starting a track phase, so the hold is extended by a whole period and the comparators see a settled output.
 
-The sequencer's timing was closed by flow/seq_flow.sh in the stock OpenROAD flow on sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, a 5% derate and a 50 ns clock. The kit has no fast view above 1.95 V, so the derate and a 0.1 ns hold margin cover the last 30 mV of the 1.98 V corner. In the whole `.ci/run` on a clean clone of commit a407126 the flow gave 13.03 ns of setup slack and 0.113 ns of hold slack with no routing violations, for 106 cells after synthesis.
+The sequencer's timing was closed by flow/seq_flow.sh in the stock OpenROAD flow on sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, a 5% derate and a 50 ns clock. The kit has no fast view above 1.95 V, so the derate and a 0.1 ns hold margin cover the last 30 mV of the 1.98 V corner. In the whole `.ci/run` on a clean clone of commit 213d19e the flow gave 13.03 ns of setup slack and 0.113 ns of hold slack with no routing violations, for 106 cells after synthesis.
 
 ## 6. Self-test
 
@@ -167,11 +169,11 @@ The sequencer's testbench (tb/seq_tb.sv, row seq_bench) runs it around the stage
 
 The testbench also drops TEST at each of 28 half-clock points of the sequence, and checks that normal mode (SEL = 00, HOLDX = 0) returns within two clocks and that DONE never rises. It asserts RST_N at the same 28 points and checks that the sequence, with TEST still high after the release, runs again and passes.
 
-In the whole `.ci/run` on a clean clone of commit a407126 the whole circuit on transistors (core extracted) passed its self-test at every corner in 17 clocks, with the positive step held at 249.2 to 250.1 mV. Six mismatch samples at tt all passed, with the positive step at 244.4 to 254.9 mV.
+In the whole `.ci/run` on a clean clone of commit 213d19e the whole circuit on transistors (core extracted) passed its self-test at every corner in 17 clocks, with the positive step held at 249.2 to 250.1 mV. Six mismatch samples at tt all passed, with the positive step at 244.4 to 254.9 mV.
 
 ## 7. Layout
 
-The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas below are from `signoff run signoff/ota_gb.toml` in the whole `.ci/run` on a clean clone of commit a407126.
+The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas below are from `signoff run signoff/ota_gb.toml` in the whole `.ci/run` on a clean clone of commit 213d19e.
 
 | Block | Area |
 |---|---|
@@ -210,7 +212,7 @@ The gain error sits around -0.4 LSB in every sample. That part is systematic (th
 
 ## 9. Held error for a near-Nyquist sine
 
-The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit a407126, the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
+The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit 213d19e, the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
 
 | Corner | SINAD | Largest held error | Sampling lag that gives that error |
 |---|---|---|---|
@@ -245,7 +247,7 @@ Every parameter is measured at the corner by the model bench (model/model_bench.
 | noise | noise bench at the corner's own temperature |
 | hold delay | CLK fall to the 50% rise of PH2 in the settle run |
 
-The slow share is large (0.27 at ss_85 to 0.70 at ff_n40), so it is not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the three attempts). The model then settles the whole IP's full-scale steps within 1.5 ns of the transistors at every corner, as listed below from the whole `.ci/run` on a clean clone of commit a407126.
+The slow share is large (0.27 at ss_85 to 0.70 at ff_n40), so it is not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the three attempts). The model then settles the whole IP's full-scale steps within 1.5 ns of the transistors at every corner, as listed below from the whole `.ci/run` on a clean clone of commit 213d19e.
 
 | Corner | Model | Transistors | agree_ns | Slew rate | Slow share |
 |---|---|---|---|---|---|
