@@ -63,7 +63,7 @@ layout: $(GDS)
 
 # Magic ends a failed script without an error status, so the GDS is removed
 # first and must exist afterwards.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
