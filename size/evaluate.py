@@ -54,6 +54,23 @@ def read_config(path):
     return config['library']['cells'], config['library']['schematic'], corners
 
 
+def moved_corner(corner, name, overrides):
+    """A copy of a limits corner with its supply, temperature or vddd moved."""
+    moved = dict(corner)
+    moved['params'] = dict(corner.get('params', {}))
+    for key, value in overrides.items():
+        if key in ('vdd', 'temp'):
+            moved[key] = value
+        else:
+            moved['params'][key] = value
+    moved['name'] = name
+    return moved
+
+
+def file_tag(name):
+    return re.sub(r'[^\w.]+', '_', name)
+
+
 def header(corner, temp=None):
     process = corner['process']
     res = corner.get('res', 'nom')
@@ -246,7 +263,8 @@ def write_deck(path, corner, parameters, cells, schematic, values, nodesets=None
     for index, (node, value) in enumerate(sorted((nodesets or {}).items())):
         lines.append('.param size_ns%d=%.6g' % (index, value))
         lines.append('.nodeset v(%s)={size_ns%d}' % (node, index))
-    lines += leaves + standard_cells(leaves) + bench_lines() + ['.end']
+    bench = bench_lines()
+    lines += leaves + standard_cells(leaves + bench) + bench + ['.end']
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
     return start
@@ -367,10 +385,20 @@ class Corner:
         self.corner = corner
         self.spec = spec
         self.probes = []
+        self.headroom_devices = []
         for cell, device in spec.headroom:
-            if (cell, device) not in models:
+            if device == '*':
+                found = sorted(name for (owner, name), model in models.items()
+                               if owner == cell and 'fet_' in model)
+                if not found:
+                    raise GridError('headroom: no transistor in %s' % cell)
+            elif (cell, device) not in models:
                 raise GridError('headroom: no device %s in %s' % (device, cell))
-            self.probes.append(headroom_probe(device, paths[cell], models[(cell, device)]))
+            else:
+                found = [device]
+            for name in found:
+                self.headroom_devices.append('%s.%s' % (cell, name))
+                self.probes.append(headroom_probe(name, paths[cell], models[(cell, name)]))
         self.fold = []
         for cell, device in spec.fold or ():
             if (cell, device) not in models:

@@ -135,10 +135,12 @@ def read_spec(path):
         head = fields[0]
         if head == 'corners' and len(fields) > 1:
             corners = fields[1:]
+            for item in corners:
+                corner_variant(item, where)
         elif head == 'noise_temp' and len(fields) == 2:
             noise_temp = to_number(fields[1], where)
         elif head == 'headroom' and len(fields) > 1:
-            headroom = [parse_device(item + '.W', where)[:2] for item in fields[1:]]
+            headroom = [parse_headroom(item, where) for item in fields[1:]]
         elif head == 'fold' and len(fields) == 3:
             fold = tuple(parse_device(item + '.W', where)[:2] for item in fields[1:])
         elif head in FIGURES and len(fields) == 4 and fields[1] in ('min', 'max'):
@@ -156,6 +158,36 @@ def read_spec(path):
     if any(bound.figure == 'fold_ratio' for bound in bounds) and fold is None:
         raise GridError('%s: a fold_ratio bound needs a fold line' % path)
     return Spec(bounds, corners, noise_temp, headroom, fold)
+
+
+def parse_headroom(text, where):
+    """cell.device, or a cell alone for every transistor of that cell."""
+    if '.' not in text:
+        if text not in CELLS:
+            raise GridError('%s: unknown cell %s (expected one of %s)' % (where, text, ', '.join(CELLS)))
+        return text, '*'
+    return parse_device(text + '.W', where)[:2]
+
+
+CORNER_KEYS = ('vdd', 'temp', 'vddd')
+
+
+def corner_variant(text, where):
+    """NAME or NAME@key=value,... with vdd, temp or vddd moved from the corner's."""
+    base, _, moved = text.partition('@')
+    if not re.fullmatch(r'[A-Za-z]\w*', base):
+        raise GridError('%s: bad corner name %s' % (where, text))
+    overrides = {}
+    if moved:
+        for item in moved.split(','):
+            key, equals, value = item.partition('=')
+            if key not in CORNER_KEYS or not equals:
+                raise GridError('%s: %s: expected key=value with key one of %s'
+                                % (where, text, ', '.join(CORNER_KEYS)))
+            if key in overrides:
+                raise GridError('%s: %s: %s given twice' % (where, text, key))
+            overrides[key] = to_number(value, where)
+    return base, overrides
 
 
 def to_number(text, where):

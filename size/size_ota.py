@@ -86,10 +86,13 @@ def listing(path):
 def run(options, log):
     parameters = grid.read_grid(os.path.join(ROOT, options.grid))
     spec = grid.read_spec(os.path.join(ROOT, options.spec))
-    cells, schematic, corners = evaluate.read_config(options.config)
+    cells, schematic, limits = evaluate.read_config(options.config)
+    corners = {}
     for name in spec.corners:
-        if name not in corners:
-            raise grid.GridError('%s: no corner %s in the limits' % (options.spec, name))
+        base, overrides = grid.corner_variant(name, options.spec)
+        if base not in limits:
+            raise grid.GridError('%s: no corner %s in the limits' % (options.spec, base))
+        corners[name] = evaluate.moved_corner(limits[base], name, overrides)
 
     work = os.path.join(ROOT, options.work)
     os.makedirs(work, exist_ok=True)
@@ -106,10 +109,11 @@ def run(options, log):
 
     def prepare(name):
         corner = corners[name]
-        plain = os.path.join(work, '%s_plain.sp' % name)
+        tag = evaluate.file_tag(name)
+        plain = os.path.join(work, '%s_plain.sp' % tag)
         evaluate.write_deck(plain, corner, parameters, cells, schematic, start_values)
-        nodes = evaluate.operating_point(plain, os.path.join(work, 'op_%s' % name))
-        decks[name] = os.path.join(work, '%s.sp' % name)
+        nodes = evaluate.operating_point(plain, os.path.join(work, 'op_%s' % tag))
+        decks[name] = os.path.join(work, '%s.sp' % tag)
         evaluate.write_deck(decks[name], corner, parameters, cells, schematic, start_values, nodes)
         log('deck %s: %d nodesets' % (name, len(nodes)))
 

@@ -111,6 +111,52 @@ def test_fold_bound_without_fold_line_fails(tmp_path):
         grid.read_spec(write(tmp_path, SPEC + 'fold_ratio min 1.3 100\n', 'spec.txt'))
 
 
+def test_moved_corner_and_whole_cell(tmp_path):
+    text = SPEC.replace('corners ss_85 tt', 'corners ss_85 ff_n40@vdd=1.62,temp=85') \
+               .replace('headroom ota.XM4 ota.XM6', 'headroom boostn ota.XM6')
+    spec = grid.read_spec(write(tmp_path, text, 'spec.txt'))
+    assert spec.corners == ['ss_85', 'ff_n40@vdd=1.62,temp=85']
+    assert grid.corner_variant(spec.corners[1], 'here') == ('ff_n40', {'vdd': 1.62, 'temp': 85})
+    assert grid.corner_variant('tt', 'here') == ('tt', {})
+    assert spec.headroom == [('boostn', '*'), ('ota', 'XM6')]
+
+
+def test_moved_corner_changes_only_what_it_names():
+    limits = {'name': 'ff_n40', 'process': 'ff', 'vdd': 1.98, 'temp': -40, 'params': {'vddd': 1.98}}
+    moved = evaluate.moved_corner(limits, 'ff_n40@vdd=1.62,temp=85', {'vdd': 1.62, 'temp': 85})
+    assert (moved['vdd'], moved['temp'], moved['params'], moved['process']) == (1.62, 85, {'vddd': 1.98}, 'ff')
+    assert (limits['vdd'], limits['temp']) == (1.98, -40)
+    lines = evaluate.header(moved)
+    assert '.temp 85' in lines and '.param vdd=1.62' in lines and '.param vddd=1.98' in lines
+    assert evaluate.file_tag(moved['name']) == 'ff_n40_vdd_1.62_temp_85'
+
+
+def test_whole_cell_headroom_lists_every_transistor():
+    models = evaluate.device_models(['ota'], LEAF)
+    spec = grid.Spec([], ['tt'], 85, [('ota', '*')])
+    corner = evaluate.Corner({'name': 'tt'}, spec, models, {'ota': 'xcore'})
+    assert corner.headroom_devices == ['ota.XM1', 'ota.XM2', 'ota.XM3']
+    assert len(corner.probes) == 3 and 'xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat]' in corner.probes[2]
+
+
+@pytest.mark.parametrize('corner, message', [
+    ('ff_n40@vdd=1.62,vdd=1.7', 'given twice'),
+    ('ff_n40@res=high', 'expected key=value'),
+    ('ff_n40@vdd', 'expected key=value'),
+    ('ff_n40@vdd=1,62', 'expected key=value'),
+    ('ff_n40@vdd=fast', 'not a number'),
+    ('@vdd=1.62', 'bad corner name'),
+])
+def test_garbled_moved_corner_fails(tmp_path, corner, message):
+    with pytest.raises(grid.GridError, match=message):
+        grid.read_spec(write(tmp_path, SPEC.replace('corners ss_85 tt', 'corners ss_85 ' + corner), 'spec.txt'))
+
+
+def test_unknown_whole_cell_fails(tmp_path):
+    with pytest.raises(grid.GridError, match='unknown cell'):
+        grid.read_spec(write(tmp_path, SPEC.replace('headroom ota.XM4', 'headroom opamp'), 'spec.txt'))
+
+
 @pytest.mark.parametrize('old, new', [
     ('gain_db  min 81  100', 'gain_db  above 81  100'),
     ('gain_db  min 81  100', 'gain_db  min 81'),
