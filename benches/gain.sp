@@ -2,47 +2,7 @@ gain -- open-loop DC gain of the gain-boosted OTA across the output range
 * ==============================================================================
 * gain.sp -- open-loop DC gain of the gain-boosted OTA
 * ==============================================================================
-.include ../spice/ota_gb.spice
-
-.param vcm = 0.85
-
-* ------------------------------------------------------------------------------
-* Supplies and bias
-* ------------------------------------------------------------------------------
-vdda vdda 0 {vdd}
-ibias vdda ibias dc 20u
-xbias vdda 0 ibias vbt vbn vbp vcn vcp vbcm vcmi bias
-
-* ------------------------------------------------------------------------------
-* Core, loads and CMFB sense capacitors
-* ------------------------------------------------------------------------------
-xdut vdda 0 inp inn outp outn cmc vbt vbn vbp vcn vcp ota_gb
-xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
-xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
-xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-
-* ------------------------------------------------------------------------------
-* DC fixtures
-* ------------------------------------------------------------------------------
-* The differential fixture moves the input until the output difference equals
-* vlevel, and the common-mode fixture drives CMC from VBCM plus the output
-* common-mode error, as the switched-capacitor CMFB does, within the supplies
-* so that a solution with the outputs at a rail stays in the models' range.
-* Both act through 1 GH inductors, so at 1 Hz the core runs open loop with the
-* AC input applied through the 1 F capacitors.
-vlevel level 0 dc 0
-eerr err 0 vol='v(outp) - v(outn) - v(level)'
-edcp dcp 0 vol='v(vcmi) - 0.5*v(err)'
-edcn dcn 0 vol='v(vcmi) + 0.5*v(err)'
-lfp dcp inp 1G
-lfn dcn inn 1G
-cacp inp acp 1
-cacn inn acn 1
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac -0.5
-ecmc cmcdc 0 vol='min(max(v(vbcm) + 100*(0.5*(v(outp) + v(outn)) - vcm), 0), vdd)'
-lcmc cmcdc cmc 1G
+.include fixtures/gain_env.spice
 
 * ------------------------------------------------------------------------------
 * Five output levels at three common modes
@@ -60,8 +20,19 @@ set ok = 1
 foreach cm 0.83 0.85 0.87
 alterparam vcm = $cm
 reset
+
+* The fixture leaves the sample's input-referred offset on the output
+* difference, so the difference at a target of zero is taken first and every
+* target is corrected by it.
+alter vlevel dc = 0
+op
+let vos = v(outp) - v(outn)
+set offset = "$&vos"
+echo cm $cm offset $offset
+
 foreach lev -0.5 -0.25 0 0.25 0.5
-  alter vlevel dc = $lev
+  let target = $lev - ($offset)
+  alter vlevel dc = $&target
   op
   let vop = v(outp)
   let von = v(outn)
