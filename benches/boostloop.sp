@@ -17,7 +17,8 @@ xbias vdda 0 ibias vbt vbn vbp vcn vcp vbcm vcmi bias
 * Core in its hold-phase network
 * ------------------------------------------------------------------------------
 * Cs from the input to VCM, Cf from the input to the opposite output, the next
-* stage's 0.5 pF and CMFB sense capacitors on each output
+* stage's 0.5 pF and CMFB sense capacitors on each output, and the stage's
+* 0.45 pF noise capacitor across the outputs
 xdut vdda 0 inp inn outp outn cmc vbt vbn vbp vcn vcp
 + gnpo gnno gnpi gnni gppo gpno gppi gpni bpcmo bpcmi bncmo bncmi ota_gb_open
 vvcm vcm 0 {vcm}
@@ -29,6 +30,7 @@ xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 xcmp outp cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 xcmn outn cmc sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+xcno outp outn sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1 m=1
 
 * ------------------------------------------------------------------------------
 * DC fixtures
