@@ -12,6 +12,18 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 PYTHON   ?= python3
 CONFIG   := signoff/keen-hold.toml
 
+# xschem writes into $HOME/.xschem, and HOME may be empty or read-only
+ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
+export HOME := $(CURDIR)/build/home
+endif
+
+# build/bin/python3 links Debian's interpreter, so that the Makefile and the
+# benches' post commands (python3 measure/...) run one Python with its numpy,
+# ahead of any user shim
+SYSTEM_PYTHON := /usr/bin/python3
+PACKAGES      := python3 python3-numpy python3-pytest
+export PATH   := $(CURDIR)/build/bin:$(PATH)
+
 LEAVES   := ota boostp boostn cmfb bias tgsw tgsw_input tgsw_level cmp clkgen
 SIM      := $(LEAVES:%=build/xschem/%.spice)
 LVS      := $(LEAVES:%=build/lvs/%.spice)
@@ -23,10 +35,33 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png plots test unit signoff main \
-        tgsw-sweep gain-spread size-ota crossings model-spectrum model-ramp model-fault clean
+.PHONY: all setup packages netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png plots test unit \
+        signoff main tgsw-sweep gain-spread size-ota crossings model-spectrum model-ramp model-fault clean
 
-all: netlists fixtures seq layout
+all: setup netlists fixtures seq layout
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: build/bin/python3
+	@mkdir -p $(HOME)/.xschem
+
+build/bin/python3:
+	@mkdir -p $(@D)
+	ln -sf $(SYSTEM_PYTHON) $@
+
+# Missing Debian packages are installed when make runs as root and named
+# otherwise.
+packages: setup
+	@$(SYSTEM_PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
+	  [ "$$(id -u)" -eq 0 ] || { \
+	    echo "error: $(SYSTEM_PYTHON) with numpy and pytest is needed; as root, run apt-get install $(PACKAGES)" >&2; \
+	    exit 1; }; \
+	  echo "apt-get install $(PACKAGES)"; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -qq && apt-get install -y -qq --no-install-recommends $(PACKAGES) > /dev/null; }
+	@$(SYSTEM_PYTHON) -c 'import numpy, pytest'
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -128,11 +163,11 @@ seq-flow:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails.
-signoff: all
+signoff: all packages
 	status=0; \
 	signoff run $(CORE) || status=1; \
 	signoff run $(CONFIG) || status=1; \

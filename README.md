@@ -66,7 +66,9 @@ make test
 
 `signoff` is a tool the project needs. It is installed on the chip machines and judges every figure against the locked limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The build needs xschem, Icarus Verilog 13, ngspice 45 with its XSPICE code models, Magic (the drawn core), Yosys, OpenROAD and KLayout with the OpenROAD flow scripts under /opt/orfs/flow (the sequencer's flow), and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages that the Python measurements use (python3-numpy, python3-pytest).
+The build needs xschem, Icarus Verilog 13, ngspice 45 with its XSPICE code models, Magic (the drawn core), Yosys, OpenROAD and KLayout with the OpenROAD flow scripts under /opt/orfs/flow (the sequencer's flow), and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk).
+
+Both commands set up the rest themselves, so each works alone on a fresh clone. The Python measurements, their unit tests and the benches' post commands (`python3 measure/...`) need numpy and pytest, which a user's own python3 (a pyenv shim, for example) may lack. The Makefile therefore links build/bin/python3 to Debian's /usr/bin/python3 and puts build/bin first on PATH for everything it starts, signoff included. When that interpreter cannot import numpy or pytest, `make unit` and `make test` install python3-numpy and python3-pytest with apt-get if make runs as root, and otherwise stop with an error that names the packages. xschem writes into `$HOME/.xschem`, so when HOME is empty or read-only the Makefile uses build/home instead. `make unit` runs the unit tests alone.
 
 ## 3. Blocks
 
@@ -132,6 +134,8 @@ doc/datasheet.md is the IP's datasheet, with its curves in doc/plots/ (generated
 
 ## 8. CI
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test` and prints signoff/pending.
+`.ci/run` installs make and the Python packages with apt-get, checks that the tools and the PDK are present, runs `make test`, which builds everything from source and sets up its own Python and HOME, and prints signoff/pending.
+
+The two gain rows with 16 mismatch samples (gain_mismatch at ss_85 and gain_ff_low_supply_hot_mismatch at ff_n40, 1.62 V and 85 C) run benches/gain_edge.sp, which is the gain bench's circuit at its two edge levels only. The lowest gain lay at an edge level in all 32 samples and at the nominal corners, and the edge bench gave the same figure as the 15-point bench for every sample, in 15 CPU-seconds a sample against 31. The two rows together take about 490 CPU-seconds, or about 60 s of wall time at eight runs at a time. These times come from `signoff sim` runs, two at a time on this machine, and not from a whole `.ci/run`.
 
 One whole `.ci/run` on a clean clone of commit 213d19e, with an empty HOME, took 1257 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench: 1160 s for the rows of signoff/keen-hold.toml and 30 s for its faults. Read from the times of its run folders, the longest single run was the power bench at tt (414 s, a 2 us transient of the whole IP), followed by function at each corner (246 to 265 s) and the model bench's transistor settle run (218 to 247 s). The model bench took 269 to 300 s a corner. The spec runs of that CI used about 159 CPU-minutes, so a 2-core machine is expected to need about 80 minutes. The whole run of the commit before, a407126, took 1928 s with the same figures: 1504 s for the rows and 332 s for the faults, because the bias tail fault then reran the settle bench at four corners, two at a time.
