@@ -21,7 +21,7 @@ endif
 # benches' post commands (python3 measure/...) run one Python with its numpy,
 # ahead of any user shim
 SYSTEM_PYTHON := /usr/bin/python3
-PACKAGES      := python3 python3-numpy python3-pytest
+PACKAGES      := python3-numpy python3-pytest
 export PATH   := $(CURDIR)/build/bin:$(PATH)
 
 LEAVES   := ota boostp boostn cmfb bias tgsw tgsw_input tgsw_level cmp clkgen
