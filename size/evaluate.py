@@ -514,7 +514,7 @@ class Pool:
         self.cost = cost
         self.workers = workers
         self.log = log
-        self.sessions = [{name: Session(decks[name], os.path.join(folder, 'w%d_%s' % (worker, name)))
+        self.sessions = [{name: Session(decks[name], os.path.join(folder, 'w%d_%s' % (worker, file_tag(name))))
                           for name in decks} for worker in range(workers)]
         self.failures = 0
         self.lock = threading.Lock()

@@ -56,10 +56,11 @@ class Log:
 # ------------------------------------------------------------------------------
 
 def figure_table(title, results):
-    lines = [title, '  %-8s' % 'corner' + ''.join('%13s' % name for name in SHOWN)]
+    width = max([len('corner')] + [len(name) for name, _ in results])
+    lines = [title, '  %-*s' % (width, 'corner') + ''.join('%13s' % name for name in SHOWN)]
     for name, figures in results:
         cells = ''.join('%13s' % ('%.4g' % figures[key] if key in figures else '-') for key in SHOWN)
-        lines.append('  %-8s' % name + cells)
+        lines.append('  %-*s' % (width, name) + cells)
     return lines
 
 

@@ -26,3 +26,10 @@ within 8 mV of VBCM at every corner.
 All figures in this note come from `signoff sim` runs of the gain bench on the
 schematic netlists of the working tree that was committed as d83acfa, before
 and after each change.
+
+## Later sizes
+
+The rule still holds, with more fingers. Since the headroom resizing of commit
+a403720 (doc/failures/core-headroom.md) each replica has three 1 um fingers,
+the main sinks 42, the common-mode sinks 36, boostp's folding sinks 9 and its
+sense tails 5, and boostn's tail 12.

@@ -33,3 +33,12 @@ ratio problem in the main core is in bias-sink-replica.md.
 All figures in this note come from `signoff sim` runs of the gain, function and
 boostloop benches on the schematic netlists of the working tree that was
 committed as d83acfa, before and after each change.
+
+## Later sizes
+
+The headroom resizing of commit a403720 changed these sizes
+(doc/failures/core-headroom.md). boostn's folding sources are 44 um (36 uA),
+its PMOS cascodes 16 um, and its sense tails 40 um (about 33 uA each), chosen
+so that GPP and GPN sit 6 to 26 mV above VCP at the five sizing corners
+(schematic). boostp's loads and its CMO diode are now pfet_01v8_lvt, which
+keeps its sense pair out of triode.
