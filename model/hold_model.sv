@@ -13,7 +13,7 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
 
   localparam int COUNT = 14;
   string names [COUNT] = '{"cap_gain", "a0", "beta", "slew_v_ns", "wn_mhz", "zeta",
-                           "doublet_mhz", "doublet_frac", "offset_v", "noise_v",
+                           "slow_share", "slow_ns", "offset_v", "noise_v",
                            "hold_delay_ns", "step_ps", "seed", "stuck"};
   real   values[COUNT];
   bit    given [COUNT];
@@ -76,8 +76,10 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
       if (values[i] < 0 && names[i] != "offset_v")
         $fatal(1, "hold_model: %s is negative", names[i]);
     if (value_of("a0") == 0 || value_of("beta") == 0 || value_of("wn_mhz") == 0 || value_of("zeta") == 0
-        || value_of("slew_v_ns") == 0 || value_of("doublet_mhz") == 0 || value_of("step_ps") < 1)
-      $fatal(1, "hold_model: a0, beta, wn, zeta, slew, doublet and step must be above zero");
+        || value_of("slew_v_ns") == 0 || value_of("slow_ns") == 0 || value_of("step_ps") < 1)
+      $fatal(1, "hold_model: a0, beta, wn, zeta, slew, slow_ns and step must be above zero");
+    if (value_of("slow_share") >= 1)
+      $fatal(1, "hold_model: slow_share must be below one");
   endtask
 
   // ---------------------------------------------------------------------------
@@ -88,7 +90,7 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
   // sits inside the amplifier, so wn^2 = wu*p2 and 2*zeta*wn = p2.
   localparam real TWO_PI = 6.283185307179586;
 
-  real    static_gain, wn, pole2, unity, slew, tau_doublet, doublet_frac, step_ps, dt;
+  real    static_gain, wn, pole2, unity, slew, tau_slow, slow_share, step_ps, dt;
   integer seed;
   bit     stuck;
 
@@ -100,8 +102,8 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
     unity        = wn / (2.0 * value_of("zeta"));
     slew         = value_of("slew_v_ns") * 1e9;
 
-    tau_doublet  = 1.0 / (TWO_PI * value_of("doublet_mhz") * 1e6);
-    doublet_frac = value_of("doublet_frac");
+    tau_slow     = value_of("slow_ns") * 1e-9;
+    slow_share   = value_of("slow_share");
     step_ps      = value_of("step_ps");
     dt           = step_ps * 1e-12;
     seed         = $rtoi(value_of("seed"));
@@ -149,8 +151,9 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
 
   // The output rate is the integrator's, held within the slew rate, and the
   // inner state is clamped with it so that it does not wind up while slewing.
-  // The loop's goal creeps up by the doublet's share on the doublet's own
-  // time constant, which the loop then follows.
+  // The slow settling component moves the loop's goal: it starts short of
+  // the target by the slow share of the step and closes on the slow time
+  // constant, and the loop follows it.
   real output_v = 0.0, inner = 0.0, goal, error, rate, elapsed;
 
   always begin
@@ -160,7 +163,7 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
     while (hold) begin
       #(step_ps);
       elapsed  = $realtime * 1e-12 - began;
-      goal     = target * (1.0 - doublet_frac * $exp(-elapsed / tau_doublet));
+      goal     = target * (1.0 - slow_share * $exp(-elapsed / tau_slow));
       error    = goal - output_v;
       inner    = inner + (1.0 - $exp(-pole2 * dt)) * (error - inner);
       if (inner * unity > slew)  inner = slew / unity;

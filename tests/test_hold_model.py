@@ -14,7 +14,7 @@ from conftest import CASES, ROOT
 MODEL = [str(ROOT / "model" / "hold_model.sv"), str(ROOT / "model" / "hold_tb.sv")]
 
 NOMINAL = {"cap_gain": 2.0, "a0": 1e4, "beta": 0.44, "slew_v_ns": 100.0, "wn_mhz": 150.0, "zeta": 1.0,
-           "doublet_mhz": 30.0, "doublet_frac": 0.0, "offset_v": 0.0, "noise_v": 0.0,
+           "slow_share": 0.0, "slow_ns": 5.0, "offset_v": 0.0, "noise_v": 0.0,
            "hold_delay_ns": 1.0, "step_ps": 5}
 
 
@@ -143,15 +143,34 @@ def test_slew_limits_the_step(binary, tmp_path):
     assert settle_ns(wave, 0.5) > 5.0
 
 
-def test_doublet_slows_the_tail(binary, tmp_path):
+def test_slow_component_slows_the_tail(binary, tmp_path):
     code, _, fast = run_model(binary, tmp_path, clocked([0.25]), [("a0", 1e9)])
-    code_slow, _, slow = run_model(binary, tmp_path, clocked([0.25]), [("a0", 1e9), ("doublet_frac", 0.01)])
+    code_slow, _, slow = run_model(binary, tmp_path, clocked([0.25]), [("a0", 1e9), ("slow_share", 0.01)])
     assert code == 0 and code_slow == 0
-    # 1% decaying at 30 MHz reaches 0.1% of the step after ln(10)/(2 pi 30 MHz),
-    # 12.2 ns, and the loop follows it 2 zeta/wn (2.1 ns) late; the loop alone
+    # 1% decaying with 5 ns reaches 0.1% of the step after 5 ns * ln(10),
+    # 11.5 ns, and the loop follows it 2 zeta/wn (2.1 ns) late; the loop alone
     # settles within 10 ns
     assert settle_ns(fast, 0.5) < 10.0
-    assert settle_ns(slow, 0.5) == pytest.approx(14.4, abs=0.4)
+    assert settle_ns(slow, 0.5) == pytest.approx(13.7, abs=0.4)
+
+
+def test_slow_component_starts_short_of_the_target(binary, tmp_path):
+    # 40% of the step left to a 20 ns component: 2 ns after the hold starts
+    # the output is 0.5 V * (1 - 0.4 * exp(-2/20)) less the loop's lag
+    code, _, wave = run_model(binary, tmp_path, clocked([0.25]),
+                              [("a0", 1e9), ("slow_share", 0.4), ("slow_ns", 20.0), ("wn_mhz", 1000.0)])
+    assert code == 0
+    time, vout, hold = wave[:, 0], wave[:, 1], wave[:, 2]
+    start = time[1:][np.diff(hold) > 0][0]
+    for elapsed in (2e-9, 10e-9):
+        expected = 0.5 * (1 - 0.4 * math.exp(-(elapsed - 2 / (2 * math.pi * 1e9)) / 20e-9))
+        assert np.interp(start + elapsed, time, vout) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, value", [("slow_share", 1.0), ("slow_share", -0.1), ("slow_ns", 0.0)])
+def test_slow_component_out_of_range_stops_the_run(binary, tmp_path, name, value):
+    code, _, _ = run_model(binary, tmp_path, clocked([0.1]), [(name, value)])
+    assert code == 1
 
 
 def test_noise_is_seeded(binary, tmp_path):
