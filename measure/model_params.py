@@ -121,17 +121,9 @@ def step_settle(time, value, band, final_window, departure=0.01):
     """Settling time of a single step, from the moment the value leaves its
     start by departure of the step until it stays within band of its final
     value, the mean of the last final_window seconds."""
-    if len(time) < 10 or np.any(np.diff(time) <= 0):
-        raise MeasureError("too few points, or time does not rise")
-    tail = time >= time[-1] - final_window
-    if tail.sum() < 3:
-        raise MeasureError("too few points in the final-value window")
-    final = float(np.mean(value[tail]))
-    step = final - value[0]
-    if abs(step) <= band:
+    start, final = step_edges(time, value, final_window, departure)
+    if abs(final - value[0]) <= band:
         raise MeasureError("the step is within the band")
-    moved = np.nonzero(np.abs(value - value[0]) > departure * abs(step))[0]
-    start = time[moved[0]]
     outside = np.nonzero(np.abs(value - final) > band)[0]
     last = outside[-1]
     if last + 1 >= len(time):
@@ -141,25 +133,93 @@ def step_settle(time, value, band, final_window, departure=0.01):
     return float(leave - start)
 
 
-def tail_time_constant(time, value, final_window, high=0.02, low=0.001):
-    """Time constant of the exponential tail of a step, fitted where the
-    error falls from high to low shares of the step."""
-    if len(time) < 10 or np.any(np.diff(time) <= 0):
-        raise MeasureError("too few points, or time does not rise")
+def step_edges(time, value, final_window, departure=0.01):
+    """(start, final) of a single step: the moment the value leaves its
+    start by departure of the step, and the mean of the last final_window
+    seconds."""
+    if len(time) < 10 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(value)):
+        raise MeasureError("too few points, time does not rise, or a value is not a number")
     tail = time >= time[-1] - final_window
+    if tail.sum() < 3:
+        raise MeasureError("too few points in the final-value window")
     final = float(np.mean(value[tail]))
     step = final - value[0]
     if step == 0:
         raise MeasureError("the step does not move")
-    share = np.abs(value - final) / abs(step)
-    outside = np.nonzero(share > high)[0]
-    if not len(outside):
-        raise MeasureError("the step never leaves the tail window")
-    after = np.arange(len(time)) > outside[-1]
-    window = after & (share < high) & (share > low) & ~tail
-    if window.sum() < 5:
-        raise MeasureError("too few points in the tail window")
-    slope = np.polyfit(time[window], np.log(share[window]), 1)[0]
-    if slope >= 0:
-        raise MeasureError("the tail does not decay")
-    return -1.0 / slope
+    moved = np.nonzero(np.abs(value - value[0]) > departure * abs(step))[0]
+    return float(time[moved[0]]), final
+
+
+def settling_opens(time, value, final_window, share):
+    """Moment after which the value stays within share of its step from the
+    final value."""
+    _, final = step_edges(time, value, final_window)
+    outside = np.nonzero(np.abs(value - final) > share * abs(final - value[0]))[0]
+    if outside[-1] + 1 >= len(time):
+        raise MeasureError(f"the step never comes within {share:.0%} of its final value")
+    return float(time[outside[-1] + 1])
+
+
+# ------------------------------------------------------------------------------
+# Slow settling component by least squares
+# ------------------------------------------------------------------------------
+
+def fit_slow_component(response, time, value, opens, shares, time_constants, steps=60, points=4000):
+    """(share, time constant, rms error in V) of the slow settling component
+    for which the model's response comes closest to value, in the least
+    squares sense, on points equally spaced from opens to the end of the
+    record. response(share, time_constant) gives the model's (times,
+    values). The best point of the grid of shares and time constants starts
+    a Levenberg-Marquardt search in share and the logarithm of the time
+    constant."""
+    shares = np.asarray(shares, dtype=float)
+    time_constants = np.asarray(time_constants, dtype=float)
+    if len(shares) < 3 or len(time_constants) < 3 or shares.min() < 0 or time_constants.min() <= 0:
+        raise MeasureError("the fit needs at least three shares and time constants, none negative")
+    if len(time) < 10 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(value)):
+        raise MeasureError("too few points, time does not rise, or a value is not a number")
+    if not time[0] <= opens < time[-1]:
+        raise MeasureError("the fit window lies outside the record")
+    grid = np.linspace(opens, time[-1], points)
+    wanted = np.interp(grid, time, value)
+    low = np.array([shares.min(), np.log(time_constants.min())])
+    high = np.array([shares.max(), np.log(time_constants.max())])
+
+    def residual(point):
+        model_time, model_value = response(float(point[0]), float(np.exp(point[1])))
+        if len(model_time) < 20 or model_time[0] > opens or model_time[-1] < time[-1] \
+                or not np.all(np.isfinite(model_value)):
+            raise MeasureError("the model does not cover the window, or gives values that are not numbers")
+        return np.interp(grid, model_time, model_value) - wanted
+
+    def cost(point):
+        return float(np.mean(residual(point) ** 2))
+
+    best = min((np.array([share, np.log(tc)]) for share in shares for tc in time_constants), key=cost)
+    damping, delta = 1e-3, 1e-4
+    for _ in range(steps):
+        here = residual(best)
+        jacobian = np.column_stack([(residual(best + delta * axis) - here) / delta for axis in np.eye(2)])
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ here
+        while damping < 1e12:
+            move = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = np.clip(best + move, low, high)
+            if cost(trial) < np.mean(here ** 2):
+                break
+            damping *= 4
+        else:
+            break
+        step = trial - best
+        best, damping = trial, damping / 3
+        if np.all(np.abs(step) < 1e-5):
+            break
+    else:
+        raise MeasureError(f"the fit did not converge in {steps} steps")
+
+    share, time_constant = float(best[0]), float(np.exp(best[1]))
+    if share >= high[0]:
+        raise MeasureError(f"the fitted share runs to its bound {high[0]:g}")
+    if share > 1e-6 and not low[1] < best[1] < high[1]:
+        raise MeasureError(f"the fitted time constant runs to a bound, {time_constant:.3g} s")
+    return share, time_constant, float(np.sqrt(cost(best)))

@@ -15,28 +15,31 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-from model_params import (agreement, figures, need, pwl_source, slew_rate, step_settle,  # noqa: E402
-                          tail_time_constant, two_pole)  # noqa: E402
+from model_params import (agreement, figures, fit_slow_component, need, pwl_source, settling_opens,  # noqa: E402
+                          slew_rate, step_edges, step_settle, two_pole)  # noqa: E402
 from settle import extended_holds, settle  # noqa: E402
 from waves import MeasureError, column, read_table, report  # noqa: E402
 
-BAND_V        = 0.5e-3
-PHASE_LEVEL   = 0.5
-LEAST_HOLD_S  = 150e-9
-GUARD_S       = 1e-9
-FINAL_S       = 10e-9
-EXPECT_V      = (-0.5, 0.5)
-TOLERANCE_V   = 0.02
-CAP_GAIN      = 2.0
-STEP_PS       = 10
-STEP_FINAL_S  = 3e-9
-DOUBLET_MAX   = 0.95
-BISECTIONS    = 24
-TAIL_HIGH     = 0.01
-WAVE_PS       = 50
-MID_LEVEL     = re.compile(r"^cm 0\.85 level 0 gain_db (\S+)", re.MULTILINE)
-INCLUDE       = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-CELL_NAME     = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
+BAND_V          = 0.5e-3
+PHASE_LEVEL     = 0.5
+GUARD_S         = 1e-9
+FINAL_S         = 10e-9
+FULL_V          = (-0.5, 0.5)
+FULL_HOLD_S     = 150e-9
+QUARTER_V       = (-0.125, 0.125)
+QUARTER_HOLD_S  = 40e-9
+TOLERANCE_V     = 0.02
+CAP_GAIN        = 2.0
+STEP_PS         = 10
+STEP_FINAL_S    = 3e-9
+SETTLING_SHARE  = 0.1
+SLOW_SHARES     = np.linspace(0.0, 0.9, 10)
+SLOW_S          = np.geomspace(0.1e-9, 20e-9, 13)
+WAVE_PS         = 50
+FIT_WAVE_PS     = 10
+MID_LEVEL       = re.compile(r"^cm 0\.85 level 0 gain_db (\S+)", re.MULTILINE)
+INCLUDE         = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+CELL_NAME       = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
 
 
 class BenchError(Exception):
@@ -159,9 +162,8 @@ def slew_bench(folder):
     table = read_table(where / "slew.txt")
     time, vout = column(table, "time"), column(table, "vout")
     return {"slew_v_s": slew_rate(time, vout),
-            "step_v": float(np.mean(vout[time >= time[-1] - STEP_FINAL_S]) - vout[0]),
             "step_settle_s": step_settle(time, vout, BAND_V, STEP_FINAL_S),
-            "tail_s": tail_time_constant(time, vout, STEP_FINAL_S, high=TAIL_HIGH)}
+            "slew_wave": (time, vout - vout[0])}
 
 
 def offset_bench(folder):
@@ -175,18 +177,18 @@ def noise_bench(folder):
 
 
 # ------------------------------------------------------------------------------
-# Settling on the settle stimulus
+# Settling on the settle stimuli
 # ------------------------------------------------------------------------------
 
-def hold_times(table_path, phase_name):
+def hold_times(table_path, phase_name, expect, least):
     table = read_table(table_path)
     time = column(table, "time", table_path)
     output = column(table, "vout", table_path)
-    holds = extended_holds(time, column(table, phase_name, table_path), PHASE_LEVEL, LEAST_HOLD_S)
-    if len(holds) != len(EXPECT_V):
-        raise MeasureError(f"{table_path}: {len(holds)} extended holds, {len(EXPECT_V)} expected")
+    holds = extended_holds(time, column(table, phase_name, table_path), PHASE_LEVEL, least)
+    if len(holds) != len(expect):
+        raise MeasureError(f"{table_path}: {len(holds)} extended holds, {len(expect)} expected")
     times = []
-    for (start, end), wanted in zip(holds, EXPECT_V):
+    for (start, end), wanted in zip(holds, expect):
         taken, final = settle(time, output, start, end - GUARD_S, BAND_V, FINAL_S)
         if abs(final - wanted) > TOLERANCE_V:
             raise MeasureError(f"{table_path}: hold at {start * 1e9:.1f} ns ends at {final:.4f} V")
@@ -195,12 +197,16 @@ def hold_times(table_path, phase_name):
 
 
 def transistor_settle(folder):
+    """Full-scale and quarter-scale steps, one run after the other."""
     where, _ = simulate("settle", "benches/settle.sp", folder)
-    return hold_times(where / "settle.txt", "ph2")
+    full = hold_times(where / "settle.txt", "ph2", FULL_V, FULL_HOLD_S)
+    where, _ = simulate("settle_quarter", "benches/settle_quarter.sp", folder)
+    quarter = hold_times(where / "settle_quarter.txt", "ph2", QUARTER_V, QUARTER_HOLD_S)
+    return full, quarter
 
 
 def stimulus(deck_text, vddd, path):
-    """Model stimulus from the clock and input sources of the settle deck."""
+    """Model stimulus from the clock and input sources of a settle deck."""
     params = {"vddd": vddd, "vdd": vddd}
     clock_t, clock_v = pwl_source(deck_text, "vclk", params)
     inp_t, inp_v = pwl_source(deck_text, "vinp", params)
@@ -236,46 +242,63 @@ def build_model(where):
     return binary
 
 
-def run_model(binary, parameters, stimulus_path, wave, overrides=()):
+def run_model(binary, parameters, stimulus_path, wave, overrides=(), wave_ps=WAVE_PS):
     log = wave.with_suffix(".log")
     with open(log, "w") as handle:
         done = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", f"+stimulus={stimulus_path}",
-                               f"+wave={wave}", f"+wave_ps={WAVE_PS}", *overrides],
+                               f"+wave={wave}", f"+wave_ps={wave_ps}", *overrides],
                               stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0 or "FATAL" in log.read_text():
         raise BenchError(f"the model run failed; see {log}")
 
 
-def model_settle(where, binary, parameters):
-    run_model(binary, parameters, where / "stimulus.txt", where / "wave.txt")
-    return hold_times(where / "wave.txt", "ph2")
+def model_settle(where, binary, parameters, name, expect, least):
+    run_model(binary, parameters, where / f"{name}_stimulus.txt", where / f"{name}_wave.txt")
+    return hold_times(where / f"{name}_wave.txt", "ph2", expect, least)
 
 
-def doublet_share(where, binary, parameters, step_v, bench_settle_s):
-    """Share of the step left to the slow doublet, chosen so that the model
-    settles a lone step of the slew bench's size as late as that bench."""
-    stimulus_path = where / "step.txt"
-    stimulus_path.write_text(f"0 1 0 0 {step_v / CAP_GAIN:.9f} 0.125\n25 0 0 0 {step_v / CAP_GAIN:.9f} 0.125\n"
-                             f"75 1 0 0 0 0.125\n")
+# ------------------------------------------------------------------------------
+# Slow settling component, fitted to the slew bench waveform
+# ------------------------------------------------------------------------------
 
-    def late(share):
-        wave = where / "step_wave.txt"
-        run_model(binary, parameters, stimulus_path, wave, ["+offset_v=0", "+noise_v=0", f"+doublet_frac={share}"])
-        table = read_table(wave)
-        time, vout, hold = column(table, "time"), column(table, "vout"), column(table, "ph2")
-        inside = np.nonzero(hold > 0.5)[0]
-        span = slice(inside[0] - 1, inside[-1] + 1)
-        return step_settle(time[span], vout[span], BAND_V, STEP_FINAL_S) - bench_settle_s
+def slew_step_model(where, binary, parameters, wave, static_gain):
+    """Response of the model to the slew bench step, as a function of the
+    slow component's share and time constant. The model's hold starts where
+    the transistor output leaves its start."""
+    time, vout = wave
+    start, final = step_edges(time, vout, STEP_FINAL_S)
+    vin = final / static_gain
+    stimulus_path = where / "slew_step.txt"
+    stimulus_path.write_text(f"0 1 0 0 {vin:.9f} 0.125\n{start * 1e9:.6f} 0 0 0 {vin:.9f} 0.125\n"
+                             f"{time[-1] * 1e9 + 1:.6f} 1 0 0 {vin:.9f} 0.125\n")
 
-    if late(0.0) >= 0:
-        return 0.0
-    if late(DOUBLET_MAX) < 0:
-        raise BenchError(f"no doublet share up to {DOUBLET_MAX} settles as late as the slew bench")
-    low, high = 0.0, DOUBLET_MAX
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        low, high = (middle, high) if late(middle) < 0 else (low, middle)
-    return (low + high) / 2
+    def response(share, time_constant):
+        path = where / "slew_step_wave.txt"
+        run_model(binary, parameters, stimulus_path, path,
+                  ["+hold_delay_ns=0", "+offset_v=0", "+noise_v=0", f"+slow_share={share:.9f}",
+                   f"+slow_ns={time_constant * 1e9:.9f}"], wave_ps=FIT_WAVE_PS)
+        table = read_table(path)
+        model_time, model_vout, hold = column(table, "time"), column(table, "vout"), column(table, "ph2")
+        return model_time[hold > 0.5], model_vout[hold > 0.5]
+
+    return response
+
+
+def fit_slow(where, binary, parameters, wave, static_gain):
+    """Slow component by least squares over the settling part of the slew
+    bench step, from where the transistor output stays within 10% of the
+    step to the end of the record."""
+    time, vout = wave
+    response = slew_step_model(where, binary, parameters, wave, static_gain)
+
+    # The model's slew limit is a hard clamp where the transistors leave the
+    # slew gradually, so the window opens after that knee.
+    opens = settling_opens(time, vout, STEP_FINAL_S, SETTLING_SHARE)
+    share, time_constant, rms = fit_slow_component(response, time, vout, opens, SLOW_SHARES, SLOW_S)
+
+    model_time, model_vout = response(share, time_constant)
+    return {"slow_share": share, "slow_s": time_constant, "fit_rms_v": rms, "fit_opens_s": opens,
+            "step_model_s": step_settle(model_time, model_vout, BAND_V, STEP_FINAL_S)}
 
 
 # ------------------------------------------------------------------------------
@@ -292,8 +315,8 @@ def write_parameters(path, measured, hold_delay_s):
         ("slew_v_ns",     measured["slew_v_s"] * 1e-9,    "differential, 20 to 60% of the slew bench step"),
         ("wn_mhz",        wn_hz * 1e-6,                   f"loop bench crossover {measured['loop_fc_hz'] * 1e-6:.4g} MHz"),
         ("zeta",          zeta,                           f"loop bench margin {measured['loop_pm_deg']:.4g} deg"),
-        ("doublet_mhz",   1e-6 / (2 * np.pi * measured["tail_s"]), "tail of the slew bench step"),
-        ("doublet_frac",  measured.get("doublet_frac", 0.0), "share that settles the slew bench step as late"),
+        ("slow_share",    measured["slow_share"],         "slow settling component, share of the step"),
+        ("slow_ns",       measured["slow_s"] * 1e9,       "its time constant; both fitted to the slew bench step"),
         ("offset_v",      measured["offset_v"],           "input-referred, offset bench"),
         ("noise_v",       measured["noise_v"],            "input-referred rms, noise bench"),
         ("hold_delay_ns", hold_delay_s * 1e9,             "clock fall to PH2, settle run"),
@@ -317,47 +340,57 @@ def main():
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set; run this through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
+    where = folder / "model"
+    where.mkdir(parents=True, exist_ok=True)
+    binary = build_model(where)
 
-    # the transistor settle run is the longest, so it takes one slot alone
+    # The two settle runs take one slot, the block benches and the fit the
+    # other, because the full-scale settle run alone is about as long as all
+    # the block benches.
     with ThreadPoolExecutor(max_workers=2) as pool:
         transistor = pool.submit(transistor_settle, folder)
         measured = {}
         for bench in (gain_bench, loop_bench, boost_bench, slew_bench, noise_bench, offset_bench):
             measured.update(bench(folder))
-        transistor_ns, starts = transistor.result()
+        fitting = write_parameters(where / "fit.params", {**measured, "slow_share": 0.0, "slow_s": 1e-9}, 0.0)
+        static_gain = CAP_GAIN / (1 + 1 / (fitting["a0"] * fitting["beta"]))
+        measured.update(fit_slow(where, binary, where / "fit.params", measured["slew_wave"], static_gain))
+        (transistor_ns, starts), (quarter_transistor_ns, _) = transistor.result()
 
     # model on the same clock and input, its hold starting as late as PH2
-    where = folder / "model"
-    where.mkdir(parents=True, exist_ok=True)
-    deck_text = (ROOT / "benches" / "settle.sp").read_text()
-    falls = stimulus(deck_text, float(os.environ["SIGNOFF_VDDD"]), where / "stimulus.txt")
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    falls = stimulus((ROOT / "benches" / "settle.sp").read_text(), vddd, where / "settle_stimulus.txt")
+    stimulus((ROOT / "benches" / "settle_quarter.sp").read_text(), vddd, where / "settle_quarter_stimulus.txt")
     delays = [start - max(fall for fall in falls if fall < start) for start in starts]
     parameters = folder / "hold_model.params"
-    binary = build_model(where)
-    write_parameters(parameters, measured, float(np.mean(delays)))
-    measured["doublet_frac"] = doublet_share(where, binary, parameters, measured["step_v"],
-                                             measured["step_settle_s"])
     written = write_parameters(parameters, measured, float(np.mean(delays)))
-    model_ns, _ = model_settle(where, binary, parameters)
+    model_ns, _ = model_settle(where, binary, parameters, "settle", FULL_V, FULL_HOLD_S)
+    quarter_model_ns, _ = model_settle(where, binary, parameters, "settle_quarter", QUARTER_V, QUARTER_HOLD_S)
 
     report({
-        "slew_v_ns":            written["slew_v_ns"],
-        "loop_fc_mhz":          measured["loop_fc_hz"] * 1e-6,
-        "loop_pm_deg":          measured["loop_pm_deg"],
-        "wn_mhz":               written["wn_mhz"],
-        "zeta":                 written["zeta"],
-        "a0_db":                20 * np.log10(written["a0"]),
-        "beta":                 written["beta"],
-        "offset_mv":            written["offset_v"] * 1e3,
-        "noise_uv":             written["noise_v"] * 1e6,
-        "hold_delay_ns":        written["hold_delay_ns"],
-        "doublet_mhz":          written["doublet_mhz"],
-        "boost_fc_mhz":         measured["boost_fc_hz"] * 1e-6,
-        "doublet_frac":         written["doublet_frac"],
-        "step_settle_ns":       measured["step_settle_s"] * 1e9,
-        "model_settle_ns":      max(model_ns),
-        "transistor_settle_ns": max(transistor_ns),
-        "agree_ns":             agreement(model_ns, transistor_ns),
+        "slew_v_ns":              written["slew_v_ns"],
+        "loop_fc_mhz":            measured["loop_fc_hz"] * 1e-6,
+        "loop_pm_deg":            measured["loop_pm_deg"],
+        "wn_mhz":                 written["wn_mhz"],
+        "zeta":                   written["zeta"],
+        "a0_db":                  20 * np.log10(written["a0"]),
+        "beta":                   written["beta"],
+        "offset_mv":              written["offset_v"] * 1e3,
+        "noise_uv":               written["noise_v"] * 1e6,
+        "hold_delay_ns":          written["hold_delay_ns"],
+        "boost_fc_mhz":           measured["boost_fc_hz"] * 1e-6,
+        "slow_share":             written["slow_share"],
+        "slow_ns":                written["slow_ns"],
+        "fit_from_ns":            measured["fit_opens_s"] * 1e9,
+        "fit_rms_mv":             measured["fit_rms_v"] * 1e3,
+        "step_settle_ns":         measured["step_settle_s"] * 1e9,
+        "step_model_ns":          measured["step_model_s"] * 1e9,
+        "model_settle_ns":        max(model_ns),
+        "transistor_settle_ns":   max(transistor_ns),
+        "agree_ns":               agreement(model_ns, transistor_ns),
+        "quarter_model_ns":       max(quarter_model_ns),
+        "quarter_transistor_ns":  max(quarter_transistor_ns),
+        "agree_quarter_ns":       agreement(quarter_model_ns, quarter_transistor_ns),
     })
 
 

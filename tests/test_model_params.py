@@ -10,7 +10,8 @@ import pytest
 from conftest import CASES
 
 import loopgain
-from model_params import agreement, figures, pwl_source, slew_rate, step_settle, tail_time_constant, two_pole
+from model_params import (agreement, figures, fit_slow_component, pwl_source, settling_opens, slew_rate, step_edges,
+                          step_settle, two_pole)
 from waves import MeasureError
 
 
@@ -145,17 +146,91 @@ def test_step_settle_fails_without_a_settled_step():
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_tail_of_two_exponentials(sign):
-    # a fast 0.5 ns part and a 10% share decaying with 1.7 ns: the tail is the slow one
+def test_step_edges(sign):
     time = np.arange(0, 40e-9, 5e-12)
-    elapsed = np.clip(time - 2e-9, 0, None)
-    value = sign * 0.5 * (1 - 0.9 * np.exp(-elapsed / 0.5e-9) - 0.1 * np.exp(-elapsed / 1.7e-9))
-    assert tail_time_constant(time, value, 5e-9, high=0.01) == pytest.approx(1.7e-9, rel=0.02)
+    value = sign * 0.5 * (1 - np.exp(-np.clip(time - 3e-9, 0, None) / 2e-9))
+    start, final = step_edges(time, value, 5e-9)
+    assert start == pytest.approx(3e-9 + 2e-9 * np.log(1 / 0.99), abs=10e-12)
+    assert final == pytest.approx(sign * 0.5, abs=1e-6)
 
 
-def test_tail_fails_without_a_decay():
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_window_opens_within_ten_percent(sign):
+    # 10% of the step is left tau*ln(10) after the step starts
+    time = np.arange(0, 40e-9, 5e-12)
+    value = sign * 0.5 * (1 - np.exp(-np.clip(time - 3e-9, 0, None) / 2e-9))
+    assert settling_opens(time, value, 5e-9, 0.1) == pytest.approx(3e-9 + 2e-9 * np.log(10), abs=10e-12)
+
+
+def test_settling_window_needs_a_settled_step():
     time = np.arange(0, 20e-9, 10e-12)
     with pytest.raises(MeasureError):
-        tail_time_constant(time, np.zeros_like(time), 5e-9)
+        settling_opens(time, np.where(time > 19.99e-9, 0.5, 0.0), 10e-12, 0.1)
     with pytest.raises(MeasureError):
-        tail_time_constant(time, np.where(time > 5e-9, 0.5, 0.0), 5e-9)
+        settling_opens(time, np.full_like(time, np.nan), 5e-9, 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Slow settling component
+# ------------------------------------------------------------------------------
+
+SHARES = np.linspace(0.0, 0.9, 10)
+TIME_CONSTANTS = np.geomspace(0.1e-9, 20e-9, 13)
+
+
+def two_parts(step, share, time_constant, start=2e-9, fast=0.4e-9):
+    """A step whose error decays with a fast part and a slow share."""
+    time = np.arange(0, 40e-9, 10e-12)
+    elapsed = np.clip(time - start, 0, None)
+    return time, step * (1 - (1 - share) * np.exp(-elapsed / fast) - share * np.exp(-elapsed / time_constant))
+
+
+def response_of(step):
+    return lambda share, time_constant: two_parts(step, share, time_constant)
+
+
+@pytest.mark.parametrize("step", [0.5, -0.5])
+@pytest.mark.parametrize("share, time_constant", [(0.3, 2e-9), (0.6, 1.2e-9), (0.05, 7e-9)])
+def test_fit_finds_a_known_slow_component(step, share, time_constant):
+    time, value = two_parts(step, share, time_constant)
+    found_share, found_time_constant, rms = fit_slow_component(response_of(step), time, value, 4e-9,
+                                                               SHARES, TIME_CONSTANTS)
+    assert found_share == pytest.approx(share, abs=0.005)
+    assert found_time_constant == pytest.approx(time_constant, rel=0.02)
+    assert rms < 1e-4
+
+
+def test_fit_of_a_single_pole_leaves_no_share():
+    time, value = two_parts(0.5, 0.0, 1e-9)
+    share, _, rms = fit_slow_component(response_of(0.5), time, value, 4e-9, SHARES, TIME_CONSTANTS)
+    assert share < 0.005 and rms < 1e-4
+
+
+def test_fit_of_the_opposite_step_fails():
+    # no share of the other sign of step comes near, so the fit runs to its bound
+    time, value = two_parts(0.5, 0.3, 2e-9)
+    with pytest.raises(MeasureError):
+        fit_slow_component(response_of(-0.5), time, value, 4e-9, SHARES, TIME_CONSTANTS)
+
+
+@pytest.mark.parametrize("share, time_constant", [(0.3, 60e-9), (0.97, 2e-9)])
+def test_fit_at_a_bound_fails(share, time_constant):
+    time, value = two_parts(0.5, share, time_constant)
+    with pytest.raises(MeasureError):
+        fit_slow_component(response_of(0.5), time, value, 4e-9, SHARES, TIME_CONSTANTS)
+
+
+def test_fit_fails_on_garbled_input():
+    time, value = two_parts(0.5, 0.3, 2e-9)
+    with pytest.raises(MeasureError):
+        fit_slow_component(response_of(0.5), time, np.where(time > 10e-9, np.nan, value), 4e-9,
+                           SHARES, TIME_CONSTANTS)
+    with pytest.raises(MeasureError):
+        fit_slow_component(response_of(0.5), time[::-1], value, 4e-9, SHARES, TIME_CONSTANTS)
+    with pytest.raises(MeasureError):
+        fit_slow_component(response_of(0.5), time, value, 50e-9, SHARES, TIME_CONSTANTS)
+    with pytest.raises(MeasureError):
+        fit_slow_component(lambda share, tau: (np.arange(5) * 1e-9, np.zeros(5)), time, value, 4e-9,
+                           SHARES, TIME_CONSTANTS)
+    with pytest.raises(MeasureError):
+        fit_slow_component(response_of(0.5), time, value, 4e-9, [0.1, 0.2], TIME_CONSTANTS)
