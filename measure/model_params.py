@@ -75,8 +75,8 @@ def agreement(model_ns, transistor_ns):
 # Piecewise-linear sources of a deck
 # ------------------------------------------------------------------------------
 
-def pwl_source(deck_text, name, params):
-    """(times, values) of the pwl of source name, with {param} replaced."""
+def source_values(deck_text, name, kind, params):
+    """Numbers in the kind(...) of source name, with {param} replaced."""
     lines = []
     for line in deck_text.splitlines():
         if line.startswith("+") and lines:
@@ -86,17 +86,35 @@ def pwl_source(deck_text, name, params):
     for line in lines:
         fields = line.split(None, 3)
         if len(fields) == 4 and fields[0].lower() == name.lower():
-            match = re.search(r"pwl\s*\(([^)]*)\)", fields[3], re.IGNORECASE)
+            match = re.search(kind + r"\s*\(([^)]*)\)", fields[3], re.IGNORECASE)
             if not match:
                 break
-            tokens = [substitute(token, params) for token in match.group(1).split()]
-            if len(tokens) % 2 or len(tokens) < 4:
-                raise MeasureError(f"pwl of {name} has an odd or short list")
-            times = np.array(tokens[0::2])
-            if np.any(np.diff(times) < 0):
-                raise MeasureError(f"pwl of {name} runs backwards")
-            return times, np.array(tokens[1::2])
-    raise MeasureError(f"no pwl source {name} in the deck")
+            return [substitute(token, params) for token in match.group(1).split()]
+    raise MeasureError(f"no {kind} source {name} in the deck")
+
+
+def pwl_source(deck_text, name, params):
+    """(times, values) of the pwl of source name, with {param} replaced."""
+    tokens = source_values(deck_text, name, "pwl", params)
+    if len(tokens) % 2 or len(tokens) < 4:
+        raise MeasureError(f"pwl of {name} has an odd or short list")
+    times = np.array(tokens[0::2])
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"pwl of {name} runs backwards")
+    return times, np.array(tokens[1::2])
+
+
+def pulse_centre(deck_text, name, params):
+    """Centre of charge of the first pulse of source name."""
+    tokens = source_values(deck_text, name, "pulse", params)
+    if len(tokens) < 6:
+        raise MeasureError(f"pulse of {name} lacks its delay, edges or width")
+    delay, rise, fall, width = tokens[2:6]
+    if min(rise, fall, width) < 0 or rise + fall + width <= 0:
+        raise MeasureError(f"pulse of {name} has a negative or empty shape")
+    charge = (rise + fall) / 2 + width
+    moment = rise ** 2 / 3 + width * (rise + width / 2) + fall * (rise + width + fall / 3) / 2
+    return float(delay + moment / charge)
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-from model_params import (agreement, figures, fit_slow_component, need, pwl_source, settling_opens,  # noqa: E402
-                          slew_rate, step_edges, step_settle, two_pole)  # noqa: E402
+from model_params import (agreement, figures, fit_slow_component, need, pulse_centre, pwl_source,  # noqa: E402
+                          settling_opens, slew_rate, step_edges, step_settle, two_pole)  # noqa: E402
 from settle import extended_holds, settle  # noqa: E402
 from waves import MeasureError, column, read_table, report  # noqa: E402
 
@@ -161,9 +161,11 @@ def slew_bench(folder):
     where, _ = simulate("slew", "benches/slew.sp", folder)
     table = read_table(where / "slew.txt")
     time, vout = column(table, "time"), column(table, "vout")
+    injected = pulse_centre((ROOT / "benches" / "slew.sp").read_text(), "iinjp", {})
     return {"slew_v_s": slew_rate(time, vout),
             "step_settle_s": step_settle(time, vout, BAND_V, STEP_FINAL_S),
-            "slew_wave": (time, vout - vout[0])}
+            "slew_wave": (time, vout - vout[0]),
+            "injected_s": injected}
 
 
 def offset_bench(folder):
@@ -261,12 +263,12 @@ def model_settle(where, binary, parameters, name, expect, least):
 # Slow settling component, fitted to the slew bench waveform
 # ------------------------------------------------------------------------------
 
-def slew_step_model(where, binary, parameters, wave, static_gain):
+def slew_step_model(where, binary, parameters, wave, static_gain, start):
     """Response of the model to the slew bench step, as a function of the
-    slow component's share and time constant. The model's hold starts where
-    the transistor output leaves its start."""
+    slow component's share and time constant. The model's hold starts at
+    start, the centre of the injected charge."""
     time, vout = wave
-    start, final = step_edges(time, vout, STEP_FINAL_S)
+    _, final = step_edges(time, vout, STEP_FINAL_S)
     vin = final / static_gain
     stimulus_path = where / "slew_step.txt"
     stimulus_path.write_text(f"0 1 0 0 {vin:.9f} 0.125\n{start * 1e9:.6f} 0 0 0 {vin:.9f} 0.125\n"
@@ -284,12 +286,12 @@ def slew_step_model(where, binary, parameters, wave, static_gain):
     return response
 
 
-def fit_slow(where, binary, parameters, wave, static_gain):
+def fit_slow(where, binary, parameters, wave, static_gain, start):
     """Slow component by least squares over the settling part of the slew
     bench step, from where the transistor output stays within 10% of the
     step to the end of the record."""
     time, vout = wave
-    response = slew_step_model(where, binary, parameters, wave, static_gain)
+    response = slew_step_model(where, binary, parameters, wave, static_gain, start)
 
     # The model's slew limit is a hard clamp where the transistors leave the
     # slew gradually, so the window opens after that knee.
@@ -354,7 +356,8 @@ def main():
             measured.update(bench(folder))
         fitting = write_parameters(where / "fit.params", {**measured, "slow_share": 0.0, "slow_s": 1e-9}, 0.0)
         static_gain = CAP_GAIN / (1 + 1 / (fitting["a0"] * fitting["beta"]))
-        measured.update(fit_slow(where, binary, where / "fit.params", measured["slew_wave"], static_gain))
+        measured.update(fit_slow(where, binary, where / "fit.params", measured["slew_wave"], static_gain,
+                                 measured["injected_s"]))
         (transistor_ns, starts), (quarter_transistor_ns, _) = transistor.result()
 
     # model on the same clock and input, its hold starting as late as PH2

@@ -10,8 +10,8 @@ import pytest
 from conftest import CASES
 
 import loopgain
-from model_params import (agreement, figures, fit_slow_component, pwl_source, settling_opens, slew_rate, step_edges,
-                          step_settle, two_pole)
+from model_params import (agreement, figures, fit_slow_component, pulse_centre, pwl_source, settling_opens, slew_rate,
+                          step_edges, step_settle, two_pole)
 from waves import MeasureError
 
 
@@ -234,3 +234,26 @@ def test_fit_fails_on_garbled_input():
                            SHARES, TIME_CONSTANTS)
     with pytest.raises(MeasureError):
         fit_slow_component(response_of(0.5), time, value, 4e-9, [0.1, 0.2], TIME_CONSTANTS)
+
+
+# ------------------------------------------------------------------------------
+# Injected charge
+# ------------------------------------------------------------------------------
+
+def test_centre_of_a_symmetric_pulse():
+    deck = "iinj 0 sum pulse(0 1.5m 5n 10p 10p 40p 1)\n"
+    assert pulse_centre(deck, "iinj", {}) == pytest.approx(5.03e-9, abs=1e-15)
+
+
+def test_centre_of_a_pulse_with_unequal_edges():
+    # 0 to 1 over 30 ps, then straight back over 10 ps: centre at (0 + 30 + 40)/3 ps
+    assert pulse_centre("iinj 0 sum pulse(0 1 2n 30p 10p 0 1)\n", "iinj", {}) == pytest.approx(2e-9 + 70e-12 / 3)
+    assert pulse_centre("iinj 0 sum pulse(0 1 2n 10p 30p 0 1)\n", "iinj", {}) == pytest.approx(2e-9 + 50e-12 / 3)
+
+
+@pytest.mark.parametrize("deck", ["iinj 0 sum pulse(0 1 5n 10p)\n", "iinj 0 sum pulse(0 1 5n 0 0 0 1)\n",
+                                  "iinj 0 sum pwl(0 0 1n 1)\n", "iother 0 sum pulse(0 1 5n 10p 10p 40p 1)\n",
+                                  "iinj 0 sum pulse(0 1 5n 10p 10p fortyp 1)\n"])
+def test_garbled_or_missing_pulse_fails(deck):
+    with pytest.raises(MeasureError):
+        pulse_centre(deck, "iinj", {})
