@@ -225,16 +225,16 @@ The held error is almost all a fixed lag of the track network (the time constant
 
 ## 10. Model
 
-model/hold_model.sv is a timed real-number model of the stage for system simulation in Icarus. It samples the selected input at the fall of CLK, starts the hold after the clock generator's delay, and settles the held value as a two-pole loop whose rate is limited to the slew rate. A slow share of the step follows a time constant of its own, and the static gain, the offset and a kT/C noise draw per sample set the final value. The equations are as follows.
+model/hold_model.sv is a timed real-number model of the stage for system simulation in Icarus. It samples the selected input at the fall of CLK, starts the hold after the clock generator's delay, and settles the held value as a two-pole loop whose rate is limited to the slew rate. A slow settling component, a share of the step with a time constant of its own, delays the last part of the settling, and the static gain, the offset and a kT/C noise draw per sample set the final value. The equations are as follows.
 
 | Quantity | Model |
 |---|---|
 | final value | (Cs + Cf)/Cf / (1 + 1/(A0·β)) · (sampled input + offset + noise draw) |
 | loop | integrator at ωu = ωn/(2ζ) behind a second pole p2 = 2ζωn, output rate clamped to the slew rate |
-| slow share | the loop's goal approaches the final value as 1 - k·exp(-t/τs) |
+| slow settling component | the loop's goal approaches the final value as 1 - k·exp(-t/τs) |
 | noise | Gaussian draw per sample with a fixed seed, sigma from the noise bench |
 
-Every parameter is measured at the corner by the model bench (model/model_bench.py, row model_agree) from the block benches, through the same extracted core and schematics as the other rows. None is typed in.
+Every parameter is measured at the corner by the model bench (model/model_bench.py, rows model_agree and model_agree_quarter) from the block benches, through the same extracted core and schematics as the other rows. None is typed in, and none is chosen to match a settling time.
 
 | Parameter | Source |
 |---|---|
@@ -242,23 +242,23 @@ Every parameter is measured at the corner by the model bench (model/model_bench.
 | β | loop bench, DC loop gain over the amplifier's gain |
 | ωn, ζ | loop bench crossover and phase margin, fitted as a two-pole loop |
 | slew rate | slew bench (amplifier in the hold network, 75 fC into each summing node), mean rate from 20 to 60% of the step |
-| τs, k | slew bench, time constant of the tail from 1% to 0.1% of the step, and the share that settles that step as late as the transistors |
+| k, τs | slew bench, least-squares fit of the model's response to the same step against the transistor output, in volts, from where the output comes within 10% of its step to the end of the 60 ns record |
 | offset | offset bench, systematic only (no mismatch sample) |
 | noise | noise bench at the corner's own temperature |
 | hold delay | CLK fall to the 50% rise of PH2 in the settle run |
 
-The slow share is large (0.27 at ss_85 to 0.70 at ff_n40), so it is not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the three attempts). The model then settles the whole IP's full-scale steps within 1.5 ns of the transistors at every corner, as listed below from the whole `.ci/run` on a clean clone of commit 213d19e.
+The fitted share k runs from 0.16 at ss_85 to 0.71 at ff_n40 and τs from 1.1 to 2.7 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V) within 1.5 ns of the transistors at every corner, as listed below from `signoff sim signoff/keen-hold.toml model --corner CORNER` runs of commit 14e5fa2 (build/run/model_CORNER, OTA core extracted, other blocks as schematics).
 
-| Corner | Model | Transistors | agree_ns | Slew rate | Slow share |
-|---|---|---|---|---|---|
-| tt | 13.18 ns | 13.87 ns | 0.69 ns | 0.121 V/ns | 0.42 |
-| ss_n40 | 14.68 ns | 15.99 ns | 1.31 ns | 0.104 V/ns | 0.52 |
-| ss_85 | 17.42 ns | 18.32 ns | 0.90 ns | 0.093 V/ns | 0.27 |
-| ff_n40 | 9.94 ns | 10.12 ns | 0.18 ns | 0.158 V/ns | 0.70 |
+| Corner | Full scale, model | Full scale, transistors | agree_ns | Quarter scale, model | Quarter scale, transistors | agree_quarter_ns | Slew rate | k | τs |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.27 ns | 13.87 ns | 0.60 ns | 10.67 ns | 10.31 ns | 0.46 ns | 0.121 V/ns | 0.26 | 1.83 ns |
+| ss_n40 | 14.67 ns | 15.99 ns | 1.32 ns | 11.83 ns | 10.66 ns | 1.43 ns | 0.104 V/ns | 0.42 | 2.05 ns |
+| ss_85 | 17.89 ns | 18.32 ns | 0.43 ns | 14.09 ns | 13.24 ns | 0.86 ns | 0.093 V/ns | 0.16 | 2.75 ns |
+| ff_n40 | 9.55 ns | 10.12 ns | 0.57 ns | 7.94 ns | 7.64 ns | 0.40 ns | 0.158 V/ns | 0.71 | 1.11 ns |
 
-The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched, and this is most of the remaining difference. Its gain is one constant, so it shows no gain nonlinearity.
+The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched, so it settles full-scale steps early. It settles quarter-scale steps late, which suggests that the transistors' slow part is a smaller share of a small step, while the model's share is one constant. Its gain is one constant too, so it shows no gain nonlinearity.
 
-The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures.
+The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures. The committed records were made before the slow component was fitted, with the share chosen by the earlier method (attempt 3 of doc/failures/model-settling.md), and have not been rerun.
 
 | Figure | tt | ss_85 |
 |---|---|---|
