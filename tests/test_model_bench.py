@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_model_bench.py -- settle stimulus for the hold model
+# test_model_bench.py -- model bench stimuli, hold times and fit
 # ==============================================================================
 
 import sys

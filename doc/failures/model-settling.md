@@ -71,17 +71,18 @@ The window leaves out the end of the slew, because the model's slew limit is
 a hard clamp where the transistors leave the slew gradually. At tt their rate
 starts to fall with about half of the step left and is down to half the slew
 rate with a fifth left. On the slew waveform of build/run/model_tt, a window
-opened at 60% of the step gave k = 0.66 and τs = 1.18 ns with 0.53 mV rms, and
-a model that settled the slew step 1.3 ns early (11.73 against 13.00 ns). The
-window at 10% gives 0.097 mV rms and 13.11 ns.
+that opened once the output had covered 60% of its step gave k = 0.66 and
+τs = 1.18 ns with 0.53 mV rms, and a model that settled the slew step 1.3 ns
+early (11.73 against 13.00 ns). The window in use gives 0.097 mV rms and
+13.11 ns.
 
 The first version started the model's step where the transistor output
 left its start by 1% of the step. A fit to the model's own response then
 returned k = 0.14 for a true 0.25, because the model leaves its start about
-0.15 ns after its hold begins, so the step now starts at the charge's centre
-and that fit returns k within 0.002. The runs below are the first complete
-runs of the bench after that change, and both rows were met at every corner,
-so no further attempt is recorded.
+0.15 ns after its hold begins. The step now starts at the charge's centre,
+and the same fit returns k within 0.002 (tests/test_model_bench.py). The runs
+below are the first complete runs of the bench after that change. Both rows
+were met at every corner, so no further attempt is recorded.
 
 ## Results
 
