@@ -54,10 +54,10 @@ devices in triode whose drop follows the inverse square root of mobility.
 | Change | Reason |
 |---|---|
 | VCN from a three-finger sink replica diode plus 23.6 um of res_high_po (about 0.23 V) | the NMOS cascode sources sit a fixed step above the sink's own gate level, so the sink margin stays flat across corners |
-| VCP from the triode device in series with 21.2 um of res_high_po (about 0.21 V) | the resistor's process spread opposes the triode device's, so the folding-source margin stays within 113 to 137 mV |
+| VCP from the triode device in series with 21.2 um of res_high_po (about 0.21 V) | the resistor's process spread opposes the triode device's, so the folding-source margin stays within 114 to 136 mV |
 | VBN and VBCM devices three times wider (sinks 42 and 36 fingers, replicas 3) | sink vdsat from 0.31 to 0.20 V at ss_85 |
 | VBP devices twice as wide (folding sources 480 um) | folding-source vdsat from 0.18 to 0.14 V |
-| PMOS cascodes 360 um, NMOS cascodes 60 um, replicas at the same density | cascode vdsat lower without slowing boostn below 115 MHz at ss_85 |
+| PMOS cascodes 360 um, NMOS cascodes 60 um, replicas at the same density | cascode vdsat lower while boostn keeps a 116 MHz crossover at ss_85 |
 | boostp loads and common-mode diode pfet_01v8_lvt | lifts CMO, so the common-mode sense pair leaves triode |
 | boostn common-mode tails 40 um | balances the sense pairs (offset from 42 to 22 mV at ss_85) |
 | boostn input pair at L = 0.5 um | less capacitance on SPP and SPN, crossover 72 to 84 MHz at ss_85 |
@@ -72,8 +72,8 @@ The schematic (`signoff sim ... --schematic`, commit a403720 and the merge
 | gain, nominal, lowest corner (dB) | 83.63 (ss_85, extracted) | 89.10 (ss_85) |
 | noise at ff_n40, 85 C (uV) | 194.5 | 202.5 |
 | loop crossover at ss_85 (MHz) | 70.6 | 70.7 |
-| settle at ss_85 (ns) | 16.39 | 16.62 |
-| power at tt (mW) | | 2.15 |
+| settle at ss_85 (ns) | 16.39 | 16.61 |
+| power at tt (mW) | | 2.17 |
 
 `make size-ota` now checks every transistor of ota, boostp and boostn against
 100 mV at ss_85, ss_n40, ff_n40, tt and ff at 1.62 V and 85 C
