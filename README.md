@@ -106,12 +106,12 @@ make size-ota                      # 480 evaluations, 8 workers, seed 1
 make size-ota BUDGET=120 WORKERS=3
 ```
 
-size/grid.txt lists the sizes open to the search, one line each as `cell.device.size = (min, max, step)` in um. Devices named on one line share one value, which keeps pairs matched. A line that cannot be read, a device that is not in the netlist, or a range that is not a whole number of steps stops the run. size/spec.txt holds the corners, the noise temperature, the devices whose headroom is checked, the folding source and tail whose currents are compared, and each figure's bound and weight. The table below gives the figures of the cost, each taken at its worst corner.
+size/grid.txt lists the sizes open to the search, one line each as `cell.device.size = (min, max, step)` in um. Devices named on one line share one value, which keeps pairs matched. A line that cannot be read, a device that is not in the netlist, or a range that is not a whole number of steps stops the run. size/spec.txt holds the corners (a limits corner, or one with its supply or temperature moved, such as `ff_n40@vdd=1.62,temp=85`), the noise temperature, the cells or devices whose headroom is checked (a cell alone stands for every transistor in it), the folding source and tail whose currents are compared, and each figure's bound and weight. The table below gives the figures of the cost, each taken at its worst corner.
 
 | Figure | Bench method | Bound |
 |---|---|---|
 | gain_db | gain bench fixture, 1 Hz, OUTP at 1.10 V and OUTN at 0.60 V | ≥ 81 dB |
-| headroom_mv | smallest vds - vdsat of the cascodes and folding devices at that level | ≥ 50 mV |
+| headroom_mv | smallest vds - vdsat of every transistor of ota, boostp and boostn at that level | ≥ 100 mV |
 | current_ma | OTA and boosters at that level | ≤ 1.3 mA |
 | fold_ratio | folding source current over tail current at that level | ≥ 1.3 |
 | pm_deg | loop bench, Middlebrook probe through measure/loopgain.py | 65 to 80 deg |
@@ -120,7 +120,7 @@ size/grid.txt lists the sizes open to the search, one line each as `cell.device.
 
 Every run reads the current leaf netlists from build/xschem and writes sized copies and one deck a corner to build/size, with each grid device's size replaced by a parameter and the kit's junction-area formulas kept. A deck holds the hold network of benches/loop.sp on benches/fixtures/stage_env.spice together with the circuit of benches/gain.sp, whose core gets a supply of its own, so changes to those files and to spice/ reach the search without edits. Each worker keeps one ngspice a corner loaded, sets sizes with `alterparam` and `reset`, and starts every operating point from nodesets taken at the schematic sizes. An evaluation stops at the first corner whose figures are missing, or once its cost can no longer be accepted. The search sweeps 10 points a decade, and the figures in the record are rerun at the benches' 20.
 
-The committed record is from the schematic one change before the present one, which added a twelfth finger to each common-mode sink (10 uA a side, which moves only the common-mode control level). Its proposal was not taken into the schematics. It lowers the settling time constant at ss_85 from 2.31 to 1.93 ns with wider input devices, more tail current and wider folding sources, but raises the hold noise at ff_n40 from 139.6 to 149.1 uV and the core current by 0.11 mA. The schematic keeps its noise margin instead (the noise row is the tighter of the two, and settling stays within the 20 ns row with the core extracted), so the record's cost of 0.48 for the schematic is almost all the 1.9 ns target on tau at ss_85, which is a design aim and not a row.
+The committed record (`make size-ota BUDGET=240 WORKERS=4`) is from the present schematic, at ss_85, ss_n40, ff_n40, tt and ff_n40 moved to 1.62 V and 85 C. Every transistor of the core and both boosters keeps 113.9 mV or more above its saturation voltage there. The schematic's cost of 0.48 is almost all the 1.9 ns aim on tau at ss_85 (2.31 ns) and the 140 uV aim on the hold noise at ff_n40 (150.2 uV), which are design aims and not rows. The proposal was not taken into the schematics. It lowers tau at ss_85 to 1.94 ns with a wider input pair, more tail current and wider folding sources, but raises the core current by 0.16 mA, the hold noise at ff_n40 to 156.7 uV and brings the headroom down to 103.5 mV.
 
 ## 6. Model and sequencer
 
