@@ -79,8 +79,22 @@ proc place {name kind w l nf x y} {
 # Fingers and chunks
 # ------------------------------------------------------------------------------
 # A device table holds name, kind, W, L, nf, drain, gate and source, with W
-# the schematic's total width. A row is a list of chunk names, and a name
-# after a minus sign is a one-finger dummy.
+# the schematic's total width. A row is a list of chunk names. A name after a
+# minus sign is a one-finger dummy, and a name with a colon and a count (M4:2)
+# is a chunk of exactly that many fingers.
+
+# Name, dummy flag and fixed finger count (0 when free) of a row token
+proc token {text} {
+    set dummy [string match -* $text]
+    set name [string trimleft $text -]
+    set fingers 0
+    if {[regexp {^(.+):([0-9]+)$} $name -> name fingers]} {
+        if {$dummy || $fingers < 1} {
+            error "$text: only a device chunk takes a finger count"
+        }
+    }
+    return [list $name $dummy $fingers]
+}
 
 proc device {devices name} {
     foreach {entry kind w l nf drain gate source} $devices {
@@ -91,37 +105,45 @@ proc device {devices name} {
     error "$name is in the rows but not in the device table"
 }
 
-# Fingers of every chunk, device by device in row order, the earlier chunks
+# Fingers of every chunk, device by device in row order. Fixed counts are
+# kept, and the fingers left are shared by the free chunks, the earlier ones
 # taking the odd fingers. Under L = 0.26 the generator alternates the gate
 # contacts of neighbouring fingers between top and bottom, which the channels
 # cannot reach, so such a device needs one chunk for every finger.
 proc split_fingers {devices rows} {
     foreach {name kind w l nf drain gate source} $devices {
-        set count($name) 0
+        set fixed($name) {}
     }
     foreach {region tokens} $rows {
-        foreach token $tokens {
-            set name [string trimleft $token -]
+        foreach text $tokens {
+            lassign [token $text] name dummy fingers
             device $devices $name
-            if {$name eq $token} {incr count($name)}
+            if {!$dummy} {lappend fixed($name) $fingers}
         }
     }
 
     set split {}
     foreach {name kind w l nf drain gate source} $devices {
-        set chunks $count($name)
-        if {$chunks == 0 || $chunks > $nf} {
-            error "$name has $chunks chunks for $nf fingers"
+        set chunks [llength $fixed($name)]
+        set left $nf
+        set free 0
+        foreach n $fixed($name) {
+            if {$n == 0} {incr free} else {incr left -$n}
+        }
+        if {$chunks == 0 || $left < $free || ($free == 0 && $left != 0)} {
+            error "$name: chunks $fixed($name) do not share $nf fingers"
         }
         if {$l < 0.26 && $chunks != $nf} {
             error "$name at L = $l needs $nf chunks, one for each finger"
         }
-        set left $nf
         set fingers {}
-        for {} {$chunks > 0} {incr chunks -1} {
-            set n [expr {int(ceil(double($left) / $chunks))}]
+        foreach n $fixed($name) {
+            if {$n == 0} {
+                set n [expr {int(ceil(double($left) / $free))}]
+                incr left -$n
+                incr free -1
+            }
             lappend fingers $n
-            incr left -$n
         }
         dict set split $name $fingers
     }
@@ -132,9 +154,8 @@ proc split_fingers {devices rows} {
 proc row_chunks {devices tokens rail split_name} {
     upvar $split_name split
     set row {}
-    foreach token $tokens {
-        set name [string trimleft $token -]
-        set dummy [expr {$name ne $token}]
+    foreach text $tokens {
+        lassign [token $text] name dummy
         lassign [device $devices $name] kind w l nf drain gate source
         if {$dummy} {
             set n 1

@@ -18,16 +18,16 @@ set devices {
     M1    nlvt  48    0.15  8     SPN    INP   TAIL
     M2    nlvt  48    0.15  8     SPP    INN   TAIL
     M3    nfet  116   0.5   58    TAIL   VBT   VSSA
-    M4    pfet  240   0.5   120   SPN    VBP   VDDA
-    M5    pfet  240   0.5   120   SPP    VBP   VDDA
-    M6    plvt  240   0.5   24    OUTP   GPP   SPP
-    M7    plvt  240   0.5   24    OUTN   GPN   SPN
-    M8    nlvt  48    0.5   8     OUTP   GNP   SNP
-    M9    nlvt  48    0.5   8     OUTN   GNN   SNN
-    M10   nfet  14    1     14    SNP    VBN   VSSA
-    M11   nfet  14    1     14    SNN    VBN   VSSA
-    M12   nfet  12    1     12    SNP    CMC   VSSA
-    M13   nfet  12    1     12    SNN    CMC   VSSA
+    M4    pfet  480   0.5   240   SPN    VBP   VDDA
+    M5    pfet  480   0.5   240   SPP    VBP   VDDA
+    M6    plvt  360   0.5   36    OUTP   GPP   SPP
+    M7    plvt  360   0.5   36    OUTN   GPN   SPN
+    M8    nlvt  60    0.5   10    OUTP   GNP   SNP
+    M9    nlvt  60    0.5   10    OUTN   GNN   SNN
+    M10   nfet  42    1     42    SNP    VBN   VSSA
+    M11   nfet  42    1     42    SNN    VBN   VSSA
+    M12   nfet  36    1     36    SNP    CMC   VSSA
+    M13   nfet  36    1     36    SNN    CMC   VSSA
 }
 
 # ------------------------------------------------------------------------------
@@ -40,6 +40,8 @@ set devices {
 # interdigitated over two rows the same way.
 
 set rows {
+    p {-M4 M4 M5 M5 M4 -M4}
+    p {-M4 M5 M4 M4 M5 -M4}
     p {-M4 M4 M5 M5 M4 -M4}
     p {-M4 M5 M4 M4 M5 -M4}
     p {-M6 M6 M7 M7 M6 -M6}
