@@ -216,7 +216,7 @@ proc chunk {cell item x base gate_track strip_track strapped} {
         set ty [dict get $strip_track $source]
         rect metal1 [expr {$first - 0.115}] $base [expr {$last + 0.115}] [expr {$pad_y + 0.115}]
         stub $first $base $ty
-        via1 $first $ty
+        land $first $ty
         return {}
     }
 
@@ -225,7 +225,7 @@ proc chunk {cell item x base gate_track strip_track strapped} {
     set gx [expr {$first + (int($n / 2) + 0.5) * $pitch}]
     set ty [dict get $gate_track $gate]
     stub $gx $pad_y $ty
-    via1 $gx $ty
+    land $gx $ty
 
     set skipped {}
     for {set k 0} {$k <= $n} {incr k} {
@@ -237,7 +237,7 @@ proc chunk {cell item x base gate_track strip_track strapped} {
             continue
         }
         stub $sx [expr {$base + 0.1}] $ty
-        via1 $sx $ty
+        land $sx $ty
     }
     return $skipped
 }
@@ -248,7 +248,7 @@ proc strap {strips} {
         stub $x $y0 $y1
     }
     foreach {x y0 y1} $strips {
-        via1 $x $y1
+        land $x $y1
     }
 }
 
@@ -297,6 +297,25 @@ proc tap_strip {region left right y} {
 # ------------------------------------------------------------------------------
 # Tracks, spines and pins
 # ------------------------------------------------------------------------------
+
+# Via from a stub up to the track at y. The track is drawn later, only as far
+# as its vias reach, so every via is noted here.
+proc land {x y} {
+    via1 $x $y
+    lappend ::landings([format %.3f $y]) $x
+}
+
+# Ends of the track at y, past its outermost via or the extra points xs
+proc reach {y xs} {
+    set key [format %.3f $y]
+    if {[info exists ::landings($key)]} {
+        lappend xs {*}$::landings($key)
+    }
+    if {![llength $xs]} {
+        error "no via lands on the track at $y"
+    }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+}
 
 # Second-metal track, tied down to the guard ring at both ends when tie is set
 proc track {left right y width tie} {

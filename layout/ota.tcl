@@ -180,16 +180,18 @@ foreach {region ty} $taps {
     tap_strip $region $left $right $ty
 }
 
+# ------------------------------------------------------------------------------
+# Tracks and spines
+# ------------------------------------------------------------------------------
+# A rail track in its own region crosses the block and is tied to the ring at
+# both ends. Every other track ends just past its outermost via or its spine,
+# to keep the metal2 of each signal net short.
+
 foreach item $tracks {
     lassign $item net ty region
-    track $left $right $ty $track_width [expr {$net eq $rail($region)}]
     lappend track_y($net) $ty
     lappend track_region($net) $region
 }
-
-# ------------------------------------------------------------------------------
-# Spines
-# ------------------------------------------------------------------------------
 
 foreach net [array names track_y] {
     set regions [lsort -unique $track_region($net)]
@@ -198,13 +200,33 @@ foreach net [array names track_y] {
         error "$net runs in several channels and has no spine"
     }
 }
+
 set sx [expr {-([llength $spines] - 1) * $spine_pitch / 2.0}]
 foreach net $spines {
     if {$net ne "" && [llength $track_y($net)] > 1} {
-        spine $sx $track_y($net) $spine_width
         set spine_x($net) $sx
     }
     set sx [expr {$sx + $spine_pitch}]
+}
+
+foreach item $tracks {
+    lassign $item net ty region
+    if {$net eq $rail($region)} {
+        set ends [list $left $right]
+        track $left $right $ty $track_width 1
+    } else {
+        set extra {}
+        if {[info exists spine_x($net)]} {lappend extra $spine_x($net)}
+        set ends [reach $ty $extra]
+        track {*}$ends $ty $track_width 0
+    }
+    if {$ty == [lindex $track_y($net) 0]} {
+        set track_x($net) [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}]
+    }
+}
+
+foreach net [array names spine_x] {
+    spine $spine_x($net) $track_y($net) $spine_width
 }
 
 # ------------------------------------------------------------------------------
@@ -217,7 +239,7 @@ foreach net $ports {
     if {[info exists spine_x($net)]} {
         pin $net [incr index] metal3 $spine_x($net) $ty
     } else {
-        pin $net [incr index] metal2 0.0 $ty
+        pin $net [incr index] metal2 $track_x($net) $ty
     }
 }
 
