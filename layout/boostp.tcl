@@ -148,7 +148,7 @@ foreach {region tokens} $rows {
 set bottom($last_region) [expr {$y + 0.3}]
 
 # ------------------------------------------------------------------------------
-# Guard rings, wells and tracks
+# Guard rings, wells and taps
 # ------------------------------------------------------------------------------
 
 set half_spines [expr {([llength $spines] - 1) * $spine_pitch / 2.0 + $spine_width}]

@@ -163,7 +163,7 @@ set bottom($last_region) [expr {$y + 0.3}]
 strap $strapped_sources
 
 # ------------------------------------------------------------------------------
-# Guard rings, wells and tracks
+# Guard rings, wells and taps
 # ------------------------------------------------------------------------------
 
 set half_spines [expr {([llength $spines] - 1) * $spine_pitch / 2.0 + $spine_width}]
