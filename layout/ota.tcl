@@ -36,8 +36,8 @@ set devices {
 # Rows run from the top down, PMOS (p) above NMOS (n). A name is one chunk of
 # that device, and a name after a minus sign is a one-finger dummy of its shape
 # with every terminal on the rail. The input pair is a common centroid over
-# two rows (ABBA over BAAB), and the folding sources and sinks are
-# interdigitated over two rows the same way.
+# two rows (ABBA over BAAB). The folding sources repeat that pair of rows
+# twice, and the sinks are interdigitated over two rows the same way.
 
 set rows {
     p {-M4 M4 M5 M5 M4 -M4}

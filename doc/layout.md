@@ -6,54 +6,77 @@ The three leaves of the gain-boosted core (ota, boostp and boostn) are drawn by 
 
 Every block has PMOS rows in one n-well with an n-tap guard ring, above NMOS rows in a p-tap guard ring. A tap strip lies between neighbouring rows of a region. Each device is drawn as chunks, parallel generator instances with one diffusion each, which share the device's fingers. A row of chunks has a channel of metal2 gate tracks above it and a channel of source and drain tracks below it. Each diffusion strip and each gate bar reaches its track by a metal1 stub and one via. Nets that run in more than one channel are joined by vertical metal3 spines, placed so that the two nets of every differential pair lie mirrored about the block's centre. Dummies are one-finger chunks of a named device's shape with every terminal on the rail, which LVS drops. Ports are labelled on their spine, or on their track where a net has no spine.
 
-The matched groups are arranged as follows. Every group has a dummy at each end, and the fingers per chunk are those that the present device tables give.
+A rail track in its own region crosses the block and is tied to the guard ring at both ends. Every other track ends just past its outermost via or its spine, so a signal net carries metal2 only where its own devices and spine are.
+
+The matched groups are arranged as follows. Every group has a dummy at each end, and the fingers per chunk are those of the present device tables.
 
 | Block | Devices | Arrangement | Fingers per chunk |
 |---|---|---|---|
 | ota | M1, M2 (input pair) | two-dimensional common centroid, ABBAABBA over BAABBAAB | 1 |
-| ota | M4, M5 (folding sources) | ABBA over BAAB in two rows | 30 |
-| ota | M6, M7 (PMOS cascodes) | ABBA | 12 |
-| ota | M8, M9 (NMOS cascodes) | ABBA | 4 |
-| ota | M10, M11 (VBN sinks) and M12, M13 (CMC sinks) | ABCD over DCBA in two rows | 7 (M10, M11), 6 (M12, M13) |
+| ota | M4, M5 (folding sources) | ABBA over BAAB, twice, in four rows | 30 |
+| ota | M6, M7 (PMOS cascodes) | ABBA | 18 |
+| ota | M8, M9 (NMOS cascodes) | ABBA | 5 |
+| ota | M10, M11 (VBN sinks) and M12, M13 (CMC sinks) | ABCD over DCBA in two rows | 21 (M10, M11), 18 (M12, M13) |
 | ota | M3 (tail) | two chunks | 29 |
-| boostp, boostn | M2, M3 (input pair) | ABBA | 1 in boostp, 4 in boostn |
-| boostp, boostn | M4, M5 | ABBA | 2 then 1 in boostp, 6 then 5 in boostn |
-| boostp | M8, M9 | ABBA | 1 |
-| boostn | M8, M9 | AB | 1 |
-| boostp, boostn | M6, M7 and M14, M15 | AB | 1 and 2 in boostp, 2 and 12 in boostn |
+| boostp | M2, M3 (input pair) | ABBA, with a tail chunk on each side | 1 |
+| boostp | M4, M5 (folding sinks) | ABABA over BABAB | 2, 2, 1, 2, 2 |
+| boostp | M14, M15 (CM detector tails) | ABA over BAB | 1, 3, 1 |
+| boostp | M8, M9 (loads) | ABBA | 1 |
+| boostp | M6, M7 (cascodes) | AB | 1 |
+| boostn | M2, M3 (input pair) | ABBA, with a tail chunk on each side | 4 |
+| boostn | M4, M5 (folding sources) | ABBA | 11 |
+| boostn | M14, M15 (CM detector tails) | ABBA | 10 |
+| boostn | M6, M7 (cascodes) | ABBA | 2 |
+| boostn | M8, M9 (loads) | AB | 1 |
 | boostp, boostn | M10 to M13 | one row as M10 M11 M13 M12, each pair mirrored about the group's centre | 1 in boostp, 4 in boostn |
-| boostp, boostn | M1 (tail) | two chunks | 6 in boostp, 2 in boostn |
+| boostp, boostn | M1 (tail) | two chunks, one on each side of the input pair | 12 in boostp, 6 in boostn |
 
-When a device's fingers do not divide equally, its earlier chunks in row order take one more. The ABBA rows of M4 and M5 in both boosters therefore hold the larger chunks on the left (2, 2, 1, 1 in boostp), so the centroids of the two devices are a fraction of a chunk apart.
+A row entry such as `M4:2` fixes a chunk at two fingers. The free chunks of a device share the fingers that remain, the earlier ones in row order taking the odd fingers. The pairs of boostp with odd finger counts (9 for M4 and M5, 5 for M14 and M15) use fixed counts, because an odd count cannot be split into an ABBA row that mirrors about its centre. Each of their two rows mirrors about the group's centre, so the centroids of the two devices coincide across the row, and the rows differ by one finger of each device.
 
-## 2. Areas
+## 2. Areas and wiring
 
-The areas below are the figures of `signoff run signoff/ota_gb.toml -j 2` at commit d91abe8 (extracted layouts, capacitance only).
+The figures below come from `signoff run signoff/ota_gb.toml -j 2` at commit d810135 (extracted layouts, capacitance only).
 
-| Block | Area (um²) | Wiring capacitance (fF) |
-|---|---|---|
-| ota | 11154 | 1326 |
-| boostp | 2411 | 335 |
-| boostn | 3017 | 482 |
+| Block | Size (um) | Area (um²) | Wiring capacitance (fF) |
+|---|---|---|---|
+| ota | 111.3 x 120.5 | 13408 | 1659 |
+| boostp | 44.7 x 63.8 | 2847 | 279 |
+| boostn | 48.3 x 58.7 | 2832 | 406 |
 
-The channels take most of the area, since every track runs across the whole block.
+The wiring capacitance of the nodes that set the settling is listed below, summed over every extracted capacitor on the net (to the rails and to other nets) in the same run. A node that runs between blocks is given in each block.
+
+| Node | ota (fF) | Booster (fF) | Largest parts in ota |
+|---|---|---|---|
+| SPP, SPN | 257.5, 255.7 | 5.9, 4.6 (boostn) | VDDA 115 to 120, OUTP/OUTN 44 to 45, SPN/SPP 27, VBP 27 |
+| OUTP, OUTN | 85.3, 82.9 | | SPP/SPN 45, GPP/GPN 13 |
+| SNP, SNN | 61.1, 60.1 | 2.6, 2.1 (boostp) | VSSA 28 to 32, SNN/SNP 9, OUTP/OUTN 9 |
+| GPP, GPN | 38.7, 38.8 | 13.8, 15.1 (boostn) | SPP/SPN 14, OUTP/OUTN 13 |
+| GNP, GNN | 8.9, 8.4 | 8.7, 9.5 (boostp) | VSSA 3, OUTP/OUTN 2 |
+
+The folding nodes dominate. Their capacitance to VDDA is the metal over the n-well of about 140 drain and source strips a side (120 of the folding source, 20 of the cascode) and of five strip channels. Their coupling to the outputs was not split further, but by length it lies mostly along the 10 um strips of the PMOS cascodes. The channels take most of the area, since the block is as wide as the folding-source and sink rows (about 105 um) and the narrower rows below leave their sides empty.
 
 ## 3. Results
 
-The same run passed DRC and LVS on all three blocks (13, 16 and 16 devices), and the planted fault below was caught. The core_gain row, the lowest DC gain of the extracted core over outputs of 0.60 to 1.10 V, gave the following figures.
+The run above passed DRC and LVS on all three blocks (13, 16 and 16 devices), and the planted fault below was caught. The core_gain row, the lowest DC gain of the extracted core over outputs of 0.60 to 1.10 V, gave the following figures.
 
 | Corner | core_gain (dB) |
 |---|---|
-| tt | 90.50 |
-| ss_n40 | 87.85 |
-| ss_85 | 83.63 |
-| ff_n40 | 93.09 |
+| tt | 94.29 |
+| ss_n40 | 93.05 |
+| ss_85 | 88.97 |
+| ff_n40 | 96.02 |
 
-The row's limit is 80 dB. The whole run took 74 s of wall time on this machine.
+The row's limit is 80 dB. The whole run took 174 s of wall time on this machine.
+
+With this extracted core at commit d810135, `signoff sim signoff/keen-hold.toml settle --corner ss_85` gave settle_ns = 17.91 and `signoff sim signoff/keen-hold.toml loop --corner ss_85` gave a phase margin of 79.2 degrees at 67.3 MHz. Every other block was simulated from its schematic in those runs, and no other corner was run.
 
 ## 4. What the layout forced
 
 No length, finger count or device was changed by the layout, and every device keeps the schematic's W, L and nf. The input pair at L = 0.15 um needs one finger per chunk, so its two rows hold eight chunks of each device (ABBAABBA over BAABBAAB). The generator alternates the gate contacts of neighbouring fingers between top and bottom when L is under 0.26 um, which the channels cannot reach, so such a device must have one chunk for every finger. The finger split in layout/draw.tcl refuses any other.
+
+The folding sources grew to 240 fingers a device, which fill four rows of about 103 um at 30 fingers a chunk. Two rows at that pitch would have been twice as wide as the sink rows. Every one of the four rows holds a strip channel with SPP and SPN, and these channels give the folding nodes most of their wiring.
+
+When every track crossed the whole block, the same sizes gave 320 fF on SPP and SPN, 110 fF on the outputs and 90 fF on SNP and SNN, and settle_ns at ss_85 was 18.88 (commit ce4eb98). Ending the signal tracks at their last via brought the settling to the figure of section 3.
 
 The gain bench can no longer probe devices by name, because extraction renumbers them. It prints the boosters' load headroom from node voltages instead (doc/failures/gain-bench-device-probes.md).
 
@@ -61,7 +84,7 @@ The bias generator in the gain bench is not drawn. signoff/ota_gb.toml includes 
 
 ## 5. Resizing
 
-The device table at the top of each script holds kind, W, L, nf and the three terminals, and the floorplan below it lists the chunks of each row. A new W, L or nf is an edit of that table and `make layout`, and the chunks, channels, spines and guard rings follow. The fingers are shared among the chunks that the floorplan gives a device, so a new nf that leaves fewer fingers than chunks, or a device under L = 0.26 um with more fingers than chunks, stops the script with an error and needs a floorplan edit. In ota this means that a new nf for the input pair needs new rows, and that the cascodes, sinks and folding sources can grow in W, nf or L as table edits as long as L stays at 0.26 um or above. Scratch copies of ota at commit d91abe8 passed DRC and LVS, with the LVS netlist edited to match, for M8 and M9 at 96/1 with 8 fingers and at 96/0.5 with 16, M10 to M13 at L = 2, M4 and M5 at L = 0.35 and 1, and the tail at 57 fingers. They were not simulated.
+The device table at the top of each script holds kind, W, L, nf and the three terminals, and the floorplan below it lists the chunks of each row. A new W, L or nf is an edit of that table and `make layout`, and the chunks, channels, spines and guard rings follow. The fingers are shared among the chunks that the floorplan gives a device, so a new nf that leaves fewer fingers than chunks, that no longer matches a row's fixed counts, or that leaves a device under L = 0.26 um with more fingers than chunks, stops the script with an error and needs a floorplan edit. In ota this means that a new nf for the input pair needs new rows, and that the cascodes, sinks and folding sources can grow in W, nf or L as table edits as long as L stays at 0.26 um or above.
 
 ## 6. Planted fault
 
