@@ -15,21 +15,21 @@ set cell boostn
 
 #         kind  W     L     nf    drain  gate  source
 set devices {
-    M1    nfet  4     1     4     TAIL   VBN   VSSA
-    M2    nfet  16    1     8     FP     SPP   TAIL
-    M3    nfet  16    1     8     FN     SPN   TAIL
-    M4    pfet  22    0.5   11    FP     VBP   VDDA
-    M5    pfet  22    0.5   11    FN     VBP   VDDA
-    M6    plvt  12    0.5   2     GPP    VCP   FP
-    M7    plvt  12    0.5   2     GPN    VCP   FN
+    M1    nfet  12    1     12    TAIL   VBN   VSSA
+    M2    nfet  16    0.5   8     FP     SPP   TAIL
+    M3    nfet  16    0.5   8     FN     SPN   TAIL
+    M4    pfet  44    0.5   22    FP     VBP   VDDA
+    M5    pfet  44    0.5   22    FN     VBP   VDDA
+    M6    plvt  16    0.5   4     GPP    VCP   FP
+    M7    plvt  16    0.5   4     GPN    VCP   FN
     M8    nfet  2     1     1     GPP    CMI   VSSA
     M9    nfet  2     1     1     GPN    CMI   VSSA
     M10   plvt  16    0.5   4     VSSA   GPP   CA
     M11   plvt  16    0.5   4     CMO    VCP   CA
     M12   plvt  16    0.5   4     VSSA   GPN   CB
     M13   plvt  16    0.5   4     CMO    VCP   CB
-    M14   pfet  24    0.5   12    CA     VBP   VDDA
-    M15   pfet  24    0.5   12    CB     VBP   VDDA
+    M14   pfet  40    0.5   20    CA     VBP   VDDA
+    M15   pfet  40    0.5   20    CB     VBP   VDDA
     M16   nfet  4     1     2     CMO    CMO   VSSA
 }
 
@@ -38,13 +38,14 @@ set devices {
 # ------------------------------------------------------------------------------
 # Rows run from the top down, PMOS (p) above NMOS (n). A name is one chunk of
 # that device, and a name after a minus sign is a one-finger dummy of its shape
-# with every terminal on the rail.
+# with every terminal on the rail. The tail is split about the input pair.
 
 set rows {
-    p {-M4 M4 M5 M5 M4 -M4 -M14 M14 M15 -M14}
-    p {-M6 M6 M7 -M6 -M10 M10 M11 M13 M12 -M10}
-    n {-M1 M1 M1 -M1 -M8 M8 M9 -M8 -M16 M16 -M16}
-    n {-M2 M2 M3 M3 M2 -M2}
+    p {-M4 M4 M5 M5 M4 -M4}
+    p {-M14 M14 M15 M15 M14 -M14}
+    p {-M6 M6 M7 M7 M6 -M6 -M10 M10 M11 M13 M12 -M10}
+    n {-M8 M8 M9 -M8 -M16 M16 -M16}
+    n {-M1 M1 -M1 -M2 M2 M3 M3 M2 -M2 -M1 M1 -M1}
 }
 
 # Vertical metal3 spines, left to right, each pair mirrored about the centre
@@ -144,7 +145,7 @@ foreach {region tokens} $rows {
 set bottom($last_region) [expr {$y + 0.3}]
 
 # ------------------------------------------------------------------------------
-# Guard rings, wells and tracks
+# Guard rings, wells and taps
 # ------------------------------------------------------------------------------
 
 set half_spines [expr {([llength $spines] - 1) * $spine_pitch / 2.0 + $spine_width}]
@@ -161,16 +162,18 @@ foreach {region ty} $taps {
     tap_strip $region $left $right $ty
 }
 
+# ------------------------------------------------------------------------------
+# Tracks and spines
+# ------------------------------------------------------------------------------
+# A rail track in its own region crosses the block and is tied to the ring at
+# both ends. Every other track ends just past its outermost via or its spine,
+# to keep the metal2 of each signal net short.
+
 foreach item $tracks {
     lassign $item net ty region
-    track $left $right $ty $track_width [expr {$net eq $rail($region)}]
     lappend track_y($net) $ty
     lappend track_region($net) $region
 }
-
-# ------------------------------------------------------------------------------
-# Spines
-# ------------------------------------------------------------------------------
 
 foreach net [array names track_y] {
     set regions [lsort -unique $track_region($net)]
@@ -179,13 +182,33 @@ foreach net [array names track_y] {
         error "$net runs in several channels and has no spine"
     }
 }
+
 set sx [expr {-([llength $spines] - 1) * $spine_pitch / 2.0}]
 foreach net $spines {
     if {$net ne "" && [llength $track_y($net)] > 1} {
-        spine $sx $track_y($net) $spine_width
         set spine_x($net) $sx
     }
     set sx [expr {$sx + $spine_pitch}]
+}
+
+foreach item $tracks {
+    lassign $item net ty region
+    if {$net eq $rail($region)} {
+        set ends [list $left $right]
+        track $left $right $ty $track_width 1
+    } else {
+        set extra {}
+        if {[info exists spine_x($net)]} {lappend extra $spine_x($net)}
+        set ends [reach $ty $extra]
+        track {*}$ends $ty $track_width 0
+    }
+    if {$ty == [lindex $track_y($net) 0]} {
+        set track_x($net) [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}]
+    }
+}
+
+foreach net [array names spine_x] {
+    spine $spine_x($net) $track_y($net) $spine_width
 }
 
 # ------------------------------------------------------------------------------
@@ -198,7 +221,7 @@ foreach net $ports {
     if {[info exists spine_x($net)]} {
         pin $net [incr index] metal3 $spine_x($net) $ty
     } else {
-        pin $net [incr index] metal2 0.0 $ty
+        pin $net [incr index] metal2 $track_x($net) $ty
     }
 }
 

@@ -79,8 +79,22 @@ proc place {name kind w l nf x y} {
 # Fingers and chunks
 # ------------------------------------------------------------------------------
 # A device table holds name, kind, W, L, nf, drain, gate and source, with W
-# the schematic's total width. A row is a list of chunk names, and a name
-# after a minus sign is a one-finger dummy.
+# the schematic's total width. A row is a list of chunk names. A name after a
+# minus sign is a one-finger dummy, and a name with a colon and a count (M4:2)
+# is a chunk of exactly that many fingers.
+
+# Name, dummy flag and fixed finger count (0 when free) of a row token
+proc token {text} {
+    set dummy [string match -* $text]
+    set name [string trimleft $text -]
+    set fingers 0
+    if {[regexp {^(.+):([0-9]+)$} $name -> name fingers]} {
+        if {$dummy || $fingers < 1} {
+            error "$text: only a device chunk takes a finger count"
+        }
+    }
+    return [list $name $dummy $fingers]
+}
 
 proc device {devices name} {
     foreach {entry kind w l nf drain gate source} $devices {
@@ -91,37 +105,45 @@ proc device {devices name} {
     error "$name is in the rows but not in the device table"
 }
 
-# Fingers of every chunk, device by device in row order, the earlier chunks
+# Fingers of every chunk, device by device in row order. Fixed counts are
+# kept, and the fingers left are shared by the free chunks, the earlier ones
 # taking the odd fingers. Under L = 0.26 the generator alternates the gate
 # contacts of neighbouring fingers between top and bottom, which the channels
 # cannot reach, so such a device needs one chunk for every finger.
 proc split_fingers {devices rows} {
     foreach {name kind w l nf drain gate source} $devices {
-        set count($name) 0
+        set fixed($name) {}
     }
     foreach {region tokens} $rows {
-        foreach token $tokens {
-            set name [string trimleft $token -]
+        foreach text $tokens {
+            lassign [token $text] name dummy fingers
             device $devices $name
-            if {$name eq $token} {incr count($name)}
+            if {!$dummy} {lappend fixed($name) $fingers}
         }
     }
 
     set split {}
     foreach {name kind w l nf drain gate source} $devices {
-        set chunks $count($name)
-        if {$chunks == 0 || $chunks > $nf} {
-            error "$name has $chunks chunks for $nf fingers"
+        set chunks [llength $fixed($name)]
+        set left $nf
+        set free 0
+        foreach n $fixed($name) {
+            if {$n == 0} {incr free} else {incr left -$n}
+        }
+        if {$chunks == 0 || $left < $free || ($free == 0 && $left != 0)} {
+            error "$name: chunks $fixed($name) do not share $nf fingers"
         }
         if {$l < 0.26 && $chunks != $nf} {
             error "$name at L = $l needs $nf chunks, one for each finger"
         }
-        set left $nf
         set fingers {}
-        for {} {$chunks > 0} {incr chunks -1} {
-            set n [expr {int(ceil(double($left) / $chunks))}]
+        foreach n $fixed($name) {
+            if {$n == 0} {
+                set n [expr {int(ceil(double($left) / $free))}]
+                incr left -$n
+                incr free -1
+            }
             lappend fingers $n
-            incr left -$n
         }
         dict set split $name $fingers
     }
@@ -132,9 +154,8 @@ proc split_fingers {devices rows} {
 proc row_chunks {devices tokens rail split_name} {
     upvar $split_name split
     set row {}
-    foreach token $tokens {
-        set name [string trimleft $token -]
-        set dummy [expr {$name ne $token}]
+    foreach text $tokens {
+        lassign [token $text] name dummy
         lassign [device $devices $name] kind w l nf drain gate source
         if {$dummy} {
             set n 1
@@ -195,7 +216,7 @@ proc chunk {cell item x base gate_track strip_track strapped} {
         set ty [dict get $strip_track $source]
         rect metal1 [expr {$first - 0.115}] $base [expr {$last + 0.115}] [expr {$pad_y + 0.115}]
         stub $first $base $ty
-        via1 $first $ty
+        land $first $ty
         return {}
     }
 
@@ -204,7 +225,7 @@ proc chunk {cell item x base gate_track strip_track strapped} {
     set gx [expr {$first + (int($n / 2) + 0.5) * $pitch}]
     set ty [dict get $gate_track $gate]
     stub $gx $pad_y $ty
-    via1 $gx $ty
+    land $gx $ty
 
     set skipped {}
     for {set k 0} {$k <= $n} {incr k} {
@@ -216,7 +237,7 @@ proc chunk {cell item x base gate_track strip_track strapped} {
             continue
         }
         stub $sx [expr {$base + 0.1}] $ty
-        via1 $sx $ty
+        land $sx $ty
     }
     return $skipped
 }
@@ -227,7 +248,7 @@ proc strap {strips} {
         stub $x $y0 $y1
     }
     foreach {x y0 y1} $strips {
-        via1 $x $y1
+        land $x $y1
     }
 }
 
@@ -276,6 +297,25 @@ proc tap_strip {region left right y} {
 # ------------------------------------------------------------------------------
 # Tracks, spines and pins
 # ------------------------------------------------------------------------------
+
+# Via from a stub up to the track at y. The track is drawn later, only as far
+# as its vias reach, so every via is noted here.
+proc land {x y} {
+    via1 $x $y
+    lappend ::landings([format %.3f $y]) $x
+}
+
+# Ends of the track at y, past its outermost via or the extra points xs
+proc reach {y xs} {
+    set key [format %.3f $y]
+    if {[info exists ::landings($key)]} {
+        lappend xs {*}$::landings($key)
+    }
+    if {![llength $xs]} {
+        error "no via lands on the track at $y"
+    }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+}
 
 # Second-metal track, tied down to the guard ring at both ends when tie is set
 proc track {left right y width tie} {

@@ -18,16 +18,16 @@ set devices {
     M1    nlvt  48    0.15  8     SPN    INP   TAIL
     M2    nlvt  48    0.15  8     SPP    INN   TAIL
     M3    nfet  116   0.5   58    TAIL   VBT   VSSA
-    M4    pfet  240   0.5   120   SPN    VBP   VDDA
-    M5    pfet  240   0.5   120   SPP    VBP   VDDA
-    M6    plvt  240   0.5   24    OUTP   GPP   SPP
-    M7    plvt  240   0.5   24    OUTN   GPN   SPN
-    M8    nlvt  48    0.5   8     OUTP   GNP   SNP
-    M9    nlvt  48    0.5   8     OUTN   GNN   SNN
-    M10   nfet  14    1     14    SNP    VBN   VSSA
-    M11   nfet  14    1     14    SNN    VBN   VSSA
-    M12   nfet  12    1     12    SNP    CMC   VSSA
-    M13   nfet  12    1     12    SNN    CMC   VSSA
+    M4    pfet  480   0.5   240   SPN    VBP   VDDA
+    M5    pfet  480   0.5   240   SPP    VBP   VDDA
+    M6    plvt  360   0.5   36    OUTP   GPP   SPP
+    M7    plvt  360   0.5   36    OUTN   GPN   SPN
+    M8    nlvt  60    0.5   10    OUTP   GNP   SNP
+    M9    nlvt  60    0.5   10    OUTN   GNN   SNN
+    M10   nfet  42    1     42    SNP    VBN   VSSA
+    M11   nfet  42    1     42    SNN    VBN   VSSA
+    M12   nfet  36    1     36    SNP    CMC   VSSA
+    M13   nfet  36    1     36    SNN    CMC   VSSA
 }
 
 # ------------------------------------------------------------------------------
@@ -36,10 +36,12 @@ set devices {
 # Rows run from the top down, PMOS (p) above NMOS (n). A name is one chunk of
 # that device, and a name after a minus sign is a one-finger dummy of its shape
 # with every terminal on the rail. The input pair is a common centroid over
-# two rows (ABBA over BAAB), and the folding sources and sinks are
-# interdigitated over two rows the same way.
+# two rows (ABBA over BAAB). The folding sources repeat that pair of rows
+# twice, and the sinks are interdigitated over two rows the same way.
 
 set rows {
+    p {-M4 M4 M5 M5 M4 -M4}
+    p {-M4 M5 M4 M4 M5 -M4}
     p {-M4 M4 M5 M5 M4 -M4}
     p {-M4 M5 M4 M4 M5 -M4}
     p {-M6 M6 M7 M7 M6 -M6}
@@ -161,7 +163,7 @@ set bottom($last_region) [expr {$y + 0.3}]
 strap $strapped_sources
 
 # ------------------------------------------------------------------------------
-# Guard rings, wells and tracks
+# Guard rings, wells and taps
 # ------------------------------------------------------------------------------
 
 set half_spines [expr {([llength $spines] - 1) * $spine_pitch / 2.0 + $spine_width}]
@@ -178,16 +180,18 @@ foreach {region ty} $taps {
     tap_strip $region $left $right $ty
 }
 
+# ------------------------------------------------------------------------------
+# Tracks and spines
+# ------------------------------------------------------------------------------
+# A rail track in its own region crosses the block and is tied to the ring at
+# both ends. Every other track ends just past its outermost via or its spine,
+# to keep the metal2 of each signal net short.
+
 foreach item $tracks {
     lassign $item net ty region
-    track $left $right $ty $track_width [expr {$net eq $rail($region)}]
     lappend track_y($net) $ty
     lappend track_region($net) $region
 }
-
-# ------------------------------------------------------------------------------
-# Spines
-# ------------------------------------------------------------------------------
 
 foreach net [array names track_y] {
     set regions [lsort -unique $track_region($net)]
@@ -196,13 +200,33 @@ foreach net [array names track_y] {
         error "$net runs in several channels and has no spine"
     }
 }
+
 set sx [expr {-([llength $spines] - 1) * $spine_pitch / 2.0}]
 foreach net $spines {
     if {$net ne "" && [llength $track_y($net)] > 1} {
-        spine $sx $track_y($net) $spine_width
         set spine_x($net) $sx
     }
     set sx [expr {$sx + $spine_pitch}]
+}
+
+foreach item $tracks {
+    lassign $item net ty region
+    if {$net eq $rail($region)} {
+        set ends [list $left $right]
+        track $left $right $ty $track_width 1
+    } else {
+        set extra {}
+        if {[info exists spine_x($net)]} {lappend extra $spine_x($net)}
+        set ends [reach $ty $extra]
+        track {*}$ends $ty $track_width 0
+    }
+    if {$ty == [lindex $track_y($net) 0]} {
+        set track_x($net) [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}]
+    }
+}
+
+foreach net [array names spine_x] {
+    spine $spine_x($net) $track_y($net) $spine_width
 }
 
 # ------------------------------------------------------------------------------
@@ -215,7 +239,7 @@ foreach net $ports {
     if {[info exists spine_x($net)]} {
         pin $net [incr index] metal3 $spine_x($net) $ty
     } else {
-        pin $net [incr index] metal2 0.0 $ty
+        pin $net [incr index] metal2 $track_x($net) $ty
     }
 }
 
