@@ -35,8 +35,8 @@ xdut vddd 0 clk sel0 sel1 holdx ph1 ph1b ph1e ph1eb ph2 ph2b cmpck
 * CMFB switches on both main phases
 xcmfb mid mid mid mid mid ph1 ph1b ph2 ph2b vdda 0 cmfb
 
-* output reset
-xs1 mid mid ph1 ph1b vdda 0 tgsw
+* output reset, on while PH2 is low
+xs1 mid mid ph2b ph2 vdda 0 tgsw
 
 * four hold switches
 xs2a mid mid ph2 ph2b vdda 0 tgsw

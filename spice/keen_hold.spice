@@ -93,8 +93,11 @@ xhlfp   cfbp OUTP ph2 ph2b VDDA VSSA tgsw
 xhlsn   csbn VCM  ph2 ph2b VDDA VSSA tgsw
 xhlfn   cfbn OUTN ph2 ph2b VDDA VSSA tgsw
 
-* output reset in track
-xrst    OUTP OUTN ph1 ph1b VDDA VSSA tgsw
+* Output reset whenever PH2 is low. It stays on through the non-overlap gaps
+* because the open-loop OTA otherwise slews its output up to 0.18 V away from
+* the coming step while the top plates float, which costs the hold about
+* 0.5 ns at ss_n40.
+xrst    OUTP OUTN ph2b ph2 VDDA VSSA tgsw
 
 * ------------------------------------------------------------------------------
 * Output noise capacitor

@@ -109,6 +109,24 @@ ran to its bound of 0.9. With the crossover 20% low the fit gave k = 0.46 and
 τs = 0.80 ns, and the rows moved to 0.76 ns (full scale) and 0.17 ns (quarter
 scale), so the two rows do not catch an error of that size in ωn.
 
+## Resized core
+
+The headroom resizing of the core (doc/failures/core-headroom.md) and its
+redrawn layout moved model_agree at ss_n40 to 1.59 ns (model 14.54 ns,
+transistors 16.14 ns, build/scratch/model_ssn40x of `signoff sim
+signoff/keen-hold.toml model --corner ss_n40`, core extracted), over the row's
+1.5 ns. The fit was left alone. The waveforms showed that the transistor
+output was already 0.18 V away from the coming step when PH2 rose: the output
+reset opened with PH1, and in the non-overlap gap the OTA ran open loop with
+the top plates floating and slewed on the kick of the input gates turning
+off. The model starts each hold from the common mode, as a flip-around stage
+with its output reset should. The stage now holds the output reset on
+whenever PH2 is low, through the gaps (spice/keen_hold.spice). The
+transistors then settled the full-scale step at ss_n40 in 15.69 ns and the
+model in 14.56 ns, and model_agree fell to 1.12 ns, with model_agree_quarter
+at 1.01 ns (build/scratch/model_ssn40r, same command, core extracted). The
+whole run's figures at every corner are in the README.
+
 ## Remaining
 
 The model does not reproduce the first nanosecond of the hold, where the
@@ -117,5 +135,4 @@ capacitor is switched. The slew bench injects its charge without that
 switching, so the model settles the whole IP's full-scale steps early at
 every corner. On quarter-scale steps it settles late at every corner, which
 suggests that the transistors' slow part is a smaller share of a small step
-than of a large one. One share of the step cannot follow that. ss_n40 keeps the least margin, 0.18 ns on
-model_agree and 0.07 ns on model_agree_quarter.
+than of a large one. One share of the step cannot follow that. ss_n40 keeps the least margin.
