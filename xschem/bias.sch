@@ -28,27 +28,27 @@ C {lab_pin.sym} 340 -220 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=M5 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 140 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 660 140 0 1 {name=l6 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -360 0 0 {name=M6 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -360 0 0 {name=M6 L=0.5 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -360 0 0 {name=l7 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 660 -360 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -220 0 0 {name=M7 L=0.5 W=30.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -220 0 0 {name=l9 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 660 -220 0 1 {name=l10 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -360 0 0 {name=M8 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -360 0 0 {name=M8 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -360 0 0 {name=l11 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 980 -360 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -220 0 0 {name=M9 L=0.5 W=15.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 -220 0 0 {name=l13 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 980 -220 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 980 0 0 0 {name=R1
-L=23.6
+L=21
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 960 0 0 0 {name=l15 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=M11 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=M11 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 140 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -360 0 0 {name=M12 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -360 0 0 {name=M12 L=0.5 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -360 0 0 {name=l17 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1300 -360 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -220 0 0 {name=M13 L=0.5 W=30.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -58,7 +58,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 0 0 0 {name=M14 L=0.3 W=5.6 nf=1 mult=1 
 C {lab_pin.sym} 1300 0 0 1 {name=l21 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 140 0 0 {name=M15 L=2 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 140 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -360 0 0 {name=M16 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -360 0 0 {name=M16 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -360 0 0 {name=l23 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1720 -360 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -220 0 0 {name=M17 L=0.5 W=15.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -67,10 +67,10 @@ C {lab_pin.sym} 1720 -220 0 1 {name=l26 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=M18 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l27 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1720 0 0 1 {name=l28 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=M19 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=M19 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 140 0 0 {name=l29 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1720 140 0 1 {name=l30 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 -360 0 0 {name=M20 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -360 0 0 {name=M20 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 -360 0 0 {name=l31 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2040 -360 0 1 {name=l32 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -220 0 0 {name=M21 L=0.5 W=15.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -79,10 +79,10 @@ C {lab_pin.sym} 2040 -220 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 0 0 0 {name=M22 L=0.15 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 0 0 0 {name=l35 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 2040 0 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 140 0 0 {name=M23 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 140 0 0 {name=M23 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 140 0 0 {name=l37 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 2040 140 0 1 {name=l38 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 -360 0 0 {name=M24 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -360 0 0 {name=M24 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -360 0 0 {name=l39 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2360 -360 0 1 {name=l40 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 -220 0 0 {name=M25 L=0.5 W=15.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 2360 -220 0 1 {name=l42 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 0 0 0 {name=M26 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 0 0 0 {name=l43 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2360 0 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 140 0 0 {name=M27 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 140 0 0 {name=M27 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 140 0 0 {name=l45 sig_type=std_logic lab=VBCM}
 C {lab_pin.sym} 2360 140 0 1 {name=l46 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 -290 0 0 {name=R2
@@ -281,8 +281,8 @@ T {VBP branch: 20 uA} 670 173 0 0 0.2 0.2 {}
 T {VBP: 20 uA} 620 -520 0 0 0.25 0.25 {}
 T {VCN branch: 10 uA} 990 -327 0 0 0.2 0.2 {}
 T {mirror cascode} 990 -187 0 0 0.2 0.2 {}
-T {level shift: 0.23 V, sink headroom} 990 33 0 0 0.2 0.2 {}
-T {sink replica diode: 3 fingers} 990 173 0 0 0.2 0.2 {}
+T {level shift: 0.2 V, sink headroom} 990 33 0 0 0.2 0.2 {}
+T {sink replica diode: one sink finger} 990 173 0 0 0.2 0.2 {}
 T {VCN: 10 uA} 940 -520 0 0 0.25 0.25 {}
 T {VCMI branch: 20 uA} 1310 -327 0 0 0.2 0.2 {}
 T {mirror cascode} 1310 -187 0 0 0.2 0.2 {}
@@ -293,7 +293,7 @@ T {VCMI reservoir: 2 pF} 1465 180 0 0 0.2 0.2 {}
 T {VBN branch: 10 uA} 1730 -327 0 0 0.2 0.2 {}
 T {mirror cascode} 1730 -187 0 0 0.2 0.2 {}
 T {cascode: replica at SN level} 1730 33 0 0 0.2 0.2 {}
-T {sink replica: 3 sink fingers} 1730 173 0 0 0.2 0.2 {}
+T {sink replica: one sink finger} 1730 173 0 0 0.2 0.2 {}
 T {VBN: 10 uA} 1680 -520 0 0 0.25 0.25 {}
 T {VBT branch: 10 uA} 2050 -327 0 0 0.2 0.2 {}
 T {mirror cascode} 2050 -187 0 0 0.2 0.2 {}
@@ -303,7 +303,7 @@ T {VBT: 10 uA} 2000 -520 0 0 0.25 0.25 {}
 T {VBCM branch: 10 uA} 2370 -327 0 0 0.2 0.2 {}
 T {mirror cascode} 2370 -187 0 0 0.2 0.2 {}
 T {cascode: replica at SN level} 2370 33 0 0 0.2 0.2 {}
-T {CMC sink replica: 3 fingers} 2370 173 0 0 0.2 0.2 {}
+T {CMC sink replica: one finger} 2370 173 0 0 0.2 0.2 {}
 T {VBCM: 10 uA} 2320 -520 0 0 0.25 0.25 {}
 T {VBCM reservoir: 1 pF} 2525 180 0 0 0.2 0.2 {}
 T {wire loads} 0 410 0 0 0.3 0.3 {}

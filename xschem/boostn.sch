@@ -32,9 +32,9 @@ C {capa.sym} 200 1060 0 0 {name=CW11 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 340 1060 0 0 {name=CW12 m=1 value=2f lvs_ignore=open}
 C {capa.sym} 480 1060 0 0 {name=CW13 m=1 value=5f lvs_ignore=open}
 C {capa.sym} 620 1060 0 0 {name=CW14 m=1 value=2f lvs_ignore=open}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=M4 L=0.5 W=44 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=M4 L=0.5 W=44 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {folding source: 36 uA off VBP} 230 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -260 0 1 {name=M5 L=0.5 W=44 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -260 0 1 {name=M5 L=0.5 W=44 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {folding source: 36 uA off VBP} 1030 -295 0 1 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l1001 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1080 -260 0 1 {name=l1002 sig_type=std_logic lab=VBP}
@@ -56,8 +56,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 830 -120 0 1 {name=M3 L=0.5 W=16 nf=8 mult=1 ad="
 T {input: 120 MHz unity gain at ss_85} 800 -155 0 1 0.2 0.2 {}
 C {lab_pin.sym} 410 -120 0 0 {name=l1007 sig_type=std_logic lab=SPP}
 C {lab_pin.sym} 850 -120 0 1 {name=l1008 sig_type=std_logic lab=SPN}
-C {sky130_fd_pr/nfet_01v8.sym} 610 0 0 0 {name=M1 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail: 12 VBN fingers, 42 uA} 640 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 610 0 0 0 {name=M1 L=1 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail: 4 VBN fingers, 42 uA} 640 -35 0 0 0.2 0.2 {}
 C {lab_pin.sym} 590 0 0 0 {name=l1009 sig_type=std_logic lab=VBN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1230 -120 0 0 {name=M10 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {CM sense: wide for a small offset} 1260 -155 0 0 0.2 0.2 {}
@@ -69,9 +69,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1770 -120 0 0 {name=M13 L=0.5 W=16 nf=4 mult=
 T {CM reference at VCP} 1800 -155 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1210 -120 0 0 {name=l1010 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 2170 -120 0 1 {name=l1011 sig_type=std_logic lab=GPN}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -260 0 0 {name=M14 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -260 0 0 {name=M14 L=0.5 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {CM tail: 33 uA, balances the loads} 1430 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 -260 0 0 {name=M15 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 -260 0 0 {name=M15 L=0.5 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {CM tail: 33 uA, balances the loads} 1970 -295 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -260 0 0 {name=l1012 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1920 -260 0 0 {name=l1013 sig_type=std_logic lab=VBP}

@@ -38,16 +38,16 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -260 0 1 {name=M9 L=1 W=4 nf=2 mult=1 ad
 T {lvt load: 10 uA, long for gain} 1070 -295 0 1 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l1001 sig_type=std_logic lab=CMI}
 C {lab_pin.sym} 1120 -260 0 1 {name=l1002 sig_type=std_logic lab=CMI}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -160 0 0 {name=M6 L=0.5 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -160 0 0 {name=M6 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode: core density on VCN} 230 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 1 {name=M7 L=0.5 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 1 {name=M7 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode: core density on VCN} 1070 -195 0 1 0.2 0.2 {}
 C {lab_pin.sym} 180 -160 0 0 {name=l1003 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1120 -160 0 1 {name=l1004 sig_type=std_logic lab=VCN}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=M4 L=1 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {folding sink: 9 VBN fingers, 30 uA} 230 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -40 0 1 {name=M5 L=1 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {folding sink: 9 VBN fingers, 30 uA} 1070 -75 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=M4 L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {folding sink: 3 VBN fingers, 30 uA} 230 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -40 0 1 {name=M5 L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {folding sink: 3 VBN fingers, 30 uA} 1070 -75 0 1 0.2 0.2 {}
 C {lab_pin.sym} 180 -40 0 0 {name=l1005 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1120 -40 0 1 {name=l1006 sig_type=std_logic lab=VBN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -160 0 0 {name=M2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -56,7 +56,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -160 0 1 {name=M3 L=0.5 W=8 nf=2 mult=1 a
 T {lvt input: 270 MHz unity gain} 810 -195 0 1 0.2 0.2 {}
 C {lab_pin.sym} 440 -160 0 0 {name=l1007 sig_type=std_logic lab=SNP}
 C {lab_pin.sym} 860 -160 0 1 {name=l1008 sig_type=std_logic lab=SNN}
-C {sky130_fd_pr/pfet_01v8.sym} 630 -260 0 0 {name=M1 L=0.5 W=48 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 630 -260 0 0 {name=M1 L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {tail: 40 uA off VBP} 660 -295 0 0 0.2 0.2 {}
 C {lab_pin.sym} 610 -260 0 0 {name=l1009 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1270 -120 0 0 {name=M10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -69,10 +69,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1770 -120 0 0 {name=M13 L=1 W=4 nf=1 mult=1 a
 T {CM reference at VCN} 1800 -155 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1250 -120 0 0 {name=l1010 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 2130 -120 0 1 {name=l1011 sig_type=std_logic lab=GNN}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 0 0 0 {name=M14 L=1 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CM tail: 5 VBN fingers, 17 uA} 1450 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M15 L=1 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CM tail: 5 VBN fingers, 17 uA} 1950 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 0 0 0 {name=M14 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CM tail: 2 VBN fingers, 20 uA} 1450 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M15 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CM tail: 2 VBN fingers, 20 uA} 1950 -35 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 0 0 0 {name=l1012 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1900 0 0 0 {name=l1013 sig_type=std_logic lab=VBN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1670 -260 0 0 {name=M16 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
