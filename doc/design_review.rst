@@ -58,12 +58,13 @@ schematic netlists (no layout exists yet).
        bench's crossover and margin, limited to the slew rate. A doublet at
        the booster crossover from boostloop could not make it settle as late
        as the transistors, because that crossover is as fast as the main
-       loop. The slow part comes with the large step, so its time constant
-       and share are taken from the slew bench, a block transient of the
-       amplifier in the hold network (doc/failures/model-settling.md).
-     - model_agree row, met at every corner in the whole ``.ci/run`` on a
-       clean clone of commit 213d19e: 0.69 ns at tt and 1.31 ns at ss_n40,
-       the worst.
+       loop. The slow part comes with the large step, so a slow settling
+       component is added whose share and time constant are fitted by least
+       squares to the waveform of the slew bench, a block transient of the
+       amplifier in the hold network (doc/failures/model-settling.md, and
+       L1 below).
+     - model_agree row, and model_agree_quarter on a step the fit never
+       sees (section 5, L1).
    * - R5
      - The boosters' own common-mode loops had no stability figure, and the
        CMFB was measured only in hold, its easier network.
@@ -153,7 +154,7 @@ the shortest run that shows each.
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - P1
      - No bench measured the output common mode, and the gain bench forced it
        to VCM. A CMFB error of 100 mV would cut the PMOS cascode headroom at
        ss_n40 while every row still passed.
@@ -163,7 +164,7 @@ the shortest run that shows each.
        corner. The gain bench takes its minimum over output common modes of
        0.83, 0.85 and 0.87 V, so the whole range that row allows is covered.
      - function_cm row; gain row.
-   * - S2
+   * - P2
      - Each booster's common-mode loop was closed inside its leaf, so a probe
        at the booster outputs left it closed and measured a loop with no
        unity crossing.
@@ -172,7 +173,7 @@ the shortest run that shows each.
        ota_gb_open leaves them apart and ota_gb joins them, and boostloop
        breaks that loop between the two ports.
      - boostp_cm_pm and boostn_cm_pm rows.
-   * - S3
+   * - P3
      - Once the OTA and boosters are drawn as separate blocks, the wires
        between them carry no capacitance in any netlist.
      - major
@@ -269,3 +270,128 @@ unless marked extracted (ota, boostp and boostn from their layouts).
        it. The samples sit around -0.4 LSB, which is the loop's finite gain
        and the summing nodes' parasitics.
      - doc/records/gain_spread.txt; datasheet section 8.
+
+4. Review of the later work
+===========================
+
+The plan's later work (a bootstrapped input switch, the sub-converter of the
+first 1.5-bit stage, power-down and the rest of the stage drawn) was reviewed
+in the same way before any of it was designed. Each case is covered by the
+later work it belongs to. None of that work is built yet, and signoff/pending
+lists each part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Two comparators firing on the held outputs moved the differential
+       output by 8 to 14 mV against 0.25 LSB allowed. Fired early in the
+       hold, the loop needs about 8.5 ns at ss_85 to recover. Fired at the
+       rise of CLK, the kick races the end of the hold.
+     - major
+     - The comparators decide from the fall of PH2, after the next stage has
+       sampled, and their decisions are latched on VDDD. The 3 ns code
+       deadline holds for 0.5 mV of overdrive or more, and an unresolved DH
+       reads 0 and an unresolved DL reads 1.
+     - The sub-converter's kick and code-timing rows at every corner (not
+       built yet).
+   * - S2
+     - Once bias is drawn, the planted bias-tail fault, which narrows a device
+       in xschem/bias.sch, no longer reaches the extracted netlist.
+     - major
+     - The patch changes the layout script and the schematic together, and
+       its build line rebuilds both.
+     - The faults check after bias is drawn (not drawn yet).
+   * - S3
+     - With TEST held through power-down, the comparators decide 150 to
+       350 ns after PD falls, while the stage is allowed 1 us to wake.
+     - major
+     - The sequencer stays in reset for 20 clocks after PD falls.
+     - A TEST-through-power-down case in the sequencer testbench and in the
+       power-down bench (power-down not built yet).
+   * - S4
+     - A bootstrap capacitor of eight times the boosted node's capacitance
+       gives 0.82 VDDA of gate drive at the top of the input range.
+     - minor
+     - Cb is at least ten times the boosted node's capacitance.
+     - The bootstrapped switch's on-resistance row at ss_n40 (not built yet).
+   * - S5
+     - The function bench's twelve levels leave threshold errors from
+       -125 to +75 mV (high comparator) unseen.
+     - minor
+     - Inputs of +-0.031 V and +-0.094 V put held outputs exactly FS/8 either
+       side of each threshold.
+     - The sub-converter's code row in the function bench (not built yet).
+
+5. Review of the first sign-off
+===============================
+
+The signed-off design was read as a designer would, with single-corner runs
+on copies: operating points at the range edges, the gain bench over mismatch
+samples, the model bench with wrong parameters, a quarter-scale step and the
+self-test around the comparator clock. The fixes below are in the design, and
+the figures come from the whole ``.ci/run`` named in the README's results
+table unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The model's slow share was chosen by bisection so that the model
+       settled the slew bench's step as late as the transistors, so the
+       agreement row held by construction. With the slew rate three times too
+       high it still agreed within 0.2 ns, and on a quarter-scale step it was
+       0.66 ns late at ff_n40.
+     - major
+     - The slow settling component's share and time constant are fitted by
+       least squares to the slew bench's waveform, and no parameter is
+       chosen to match a settling time. With the slew rate three times too
+       high the fit now runs to its bound and stops the bench. Agreement is
+       also judged on quarter-scale steps (benches/settle_quarter.sp), which
+       the fit never sees (doc/failures/model-settling.md).
+     - model_agree and the project row model_agree_quarter (at most 1.5 ns)
+       at every corner.
+   * - L2
+     - In 16 mismatch samples the gain at one end of the range fell to
+       73.7 dB at ss_85 and 74.3 dB at fast devices, 1.62 V and 85 C,
+       because the sinks, folding sources and boostn's sources kept 14 to
+       61 mV above saturation. The gain bench printed no figure for most
+       samples, since its 1 mV level check was smaller than their offset.
+     - major
+     - Every transistor of the core and both boosters keeps at least 100 mV
+       above its saturation voltage at the range edges. VCN and VCP come from
+       resistor level shifts that track the sinks and folding sources across
+       corners, the sinks, folding sources and cascodes are wider, and
+       ``make size-ota`` checks every transistor at five conditions
+       (doc/failures/core-headroom.md, doc/records/size_ota.txt). The gain
+       bench corrects its levels by each sample's own offset
+       (doc/failures/gain-bench-mismatch-offset.md).
+     - Project rows gain_mismatch (ss_85) and gain_ff_low_supply_hot_mismatch
+       (ff_n40 at 1.62 V and 85 C), 16 fixed-seed samples each, at least
+       80 dB.
+   * - L3
+     - The comparators sit straight on the held outputs. Both firing moved
+       OUTP - OUTN by about 5 mV at tt, still 0.3 mV after 5 ns.
+     - major
+     - The sub-converter work (section 4, S1).
+     - S1's rows (not built yet).
+   * - L4
+     - boostloop's hand-built network lacked the stage's 0.45 pF output
+       capacitor, which costs boostn about 1.6 degrees at ff_n40.
+     - minor
+     - The capacitor is in benches/boostloop.sp. On the old core it moved
+       boostn's margin at ff_n40 from 59.8 to 58.1 degrees (`signoff sim`,
+       core extracted).
+     - boostn_pm row.

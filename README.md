@@ -8,7 +8,7 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
  VQP,VQN ─┤  PH1 AND  ────┘               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
           └──select          PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
                                                     boostn      ├─ CMFB (PH1 refresh)
- IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ PH1 output reset
+ IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ output reset (PH2 low)
  CLK ──── clkgen ── PH1 PH1E PH2, sampling phases (+ complements), CMPCK (shifted to VDDA)
 ```
 
@@ -79,7 +79,7 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 | ota | xschem/ota.sch | NMOS input pair, tail, PMOS folding sources, lvt PMOS cascodes, NMOS cascodes and CMC-steered sinks |
 | boostp | xschem/boostp.sch | PMOS-input booster regulating the NMOS cascodes, with its own common-mode loop |
 | boostn | xschem/boostn.sch | NMOS-input booster regulating the PMOS cascodes, with its own common-mode loop |
-| bias | xschem/bias.sch | cascode bias, VCMI and VBCM from the 20 µA bench current |
+| bias | xschem/bias.sch | cascode bias, VCMI and VBCM from the 20 µA bench current; VCN and VCP through resistor level shifts that keep the sinks and folding sources 100 mV out of triode |
 | cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback |
 | tgsw | xschem/tgsw.sch | lvt transmission gate with half-size dummies |
 | tgsw_input | xschem/tgsw_input.sch | wide-PMOS lvt bottom-plate gate of the signal input, flat on-resistance at ss_n40 |

@@ -12,7 +12,7 @@ The stage is a flip-around circuit with bottom-plate sampling. While CLK is high
  VQP,VQN ─┤  PH1 AND  ────┘               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
           └──select          PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
                                                     boostn      ├─ CMFB (PH1 refresh)
- IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ PH1 output reset
+ IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ output reset (PH2 low)
  CLK ──── clkgen ── PH1 PH1E PH2, sampling phases (+ complements), CMPCK (shifted to VDDA)
 ```
 
@@ -124,10 +124,11 @@ The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switche
 
 | Phase | Active | Timing |
 |---|---|---|
-| PH1 | CLK high | track, CMFB refresh, output reset |
+| PH1 | CLK high | track, CMFB refresh |
 | PH1E | CLK high | falls at least 0.3 ns before PH1, so the top plates open first |
 | PH2 | CLK low | hold, after a non-overlap gap of 0.3 to 1.5 ns |
 | CMPCK | CLK rising while HOLDX is high | comparators evaluate and no track phase follows |
+| PH2B | CLK high and the gaps | output reset, so each hold starts from the common mode |
 
 SEL and HOLDX change only on the falling edge of CLK, inside a hold phase, so a gated phase never glitches. With HOLDX high the next rising edge clocks the comparators instead of starting a track phase, so the hold is extended by a whole period and the comparators see a settled output.
 
