@@ -15,11 +15,11 @@ set cell boostn
 
 #         kind  W     L     nf    drain  gate  source
 set devices {
-    M1    nfet  12    1     12    TAIL   VBN   VSSA
+    M1    nfet  12    1     4     TAIL   VBN   VSSA
     M2    nfet  16    0.5   8     FP     SPP   TAIL
     M3    nfet  16    0.5   8     FN     SPN   TAIL
-    M4    pfet  44    0.5   22    FP     VBP   VDDA
-    M5    pfet  44    0.5   22    FN     VBP   VDDA
+    M4    pfet  44    0.5   11    FP     VBP   VDDA
+    M5    pfet  44    0.5   11    FN     VBP   VDDA
     M6    plvt  16    0.5   4     GPP    VCP   FP
     M7    plvt  16    0.5   4     GPN    VCP   FN
     M8    nfet  2     1     1     GPP    CMI   VSSA
@@ -28,8 +28,8 @@ set devices {
     M11   plvt  16    0.5   4     CMO    VCP   CA
     M12   plvt  16    0.5   4     VSSA   GPN   CB
     M13   plvt  16    0.5   4     CMO    VCP   CB
-    M14   pfet  40    0.5   20    CA     VBP   VDDA
-    M15   pfet  40    0.5   20    CB     VBP   VDDA
+    M14   pfet  40    0.5   10    CA     VBP   VDDA
+    M15   pfet  40    0.5   10    CB     VBP   VDDA
     M16   nfet  4     1     2     CMO    CMO   VSSA
 }
 
@@ -38,11 +38,14 @@ set devices {
 # ------------------------------------------------------------------------------
 # Rows run from the top down, PMOS (p) above NMOS (n). A name is one chunk of
 # that device, and a name after a minus sign is a one-finger dummy of its shape
-# with every terminal on the rail. The tail is split about the input pair.
+# with every terminal on the rail. The tail is split about the input pair. M4
+# and M5 have eleven fingers each, so they are a common centroid over two
+# rows whose chunks mirror about the centre (ABABA over BABAB, 2, 3, 1, 3, 2
+# fingers). M14 and M15 flank them, crossed between the two rows.
 
 set rows {
-    p {-M4 M4 M5 M5 M4 -M4}
-    p {-M14 M14 M15 M15 M14 -M14}
+    p {-M14 M14 -M14 -M4 M4:2 M5:3 M4:1 M5:3 M4:2 -M4 -M14 M15 -M14}
+    p {-M14 M15 -M14 -M4 M5:2 M4:3 M5:1 M4:3 M5:2 -M4 -M14 M14 -M14}
     p {-M6 M6 M7 M7 M6 -M6 -M10 M10 M11 M13 M12 -M10}
     n {-M8 M8 M9 -M8 -M16 M16 -M16}
     n {-M1 M1 -M1 -M2 M2 M3 M3 M2 -M2 -M1 M1 -M1}

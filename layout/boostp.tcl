@@ -15,21 +15,21 @@ set cell boostp
 
 #         kind  W     L     nf    drain  gate  source
 set devices {
-    M1    pfet  48    0.5   24    TAIL   VBP   VDDA
+    M1    pfet  48    0.5   12    TAIL   VBP   VDDA
     M2    plvt  8     0.5   2     FP     SNP   TAIL
     M3    plvt  8     0.5   2     FN     SNN   TAIL
-    M4    nfet  9     1     9     FP     VBN   VSSA
-    M5    nfet  9     1     9     FN     VBN   VSSA
-    M6    nlvt  2.1   0.5   1     GNP    VCN   FP
-    M7    nlvt  2.1   0.5   1     GNN    VCN   FN
+    M4    nfet  9     1     3     FP     VBN   VSSA
+    M5    nfet  9     1     3     FN     VBN   VSSA
+    M6    nlvt  3     0.5   1     GNP    VCN   FP
+    M7    nlvt  3     0.5   1     GNN    VCN   FN
     M8    plvt  4     1     2     GNP    CMI   VDDA
     M9    plvt  4     1     2     GNN    CMI   VDDA
     M10   nlvt  4     1     1     VDDA   GNP   CA
     M11   nlvt  4     1     1     CMO    VCN   CA
     M12   nlvt  4     1     1     VDDA   GNN   CB
     M13   nlvt  4     1     1     CMO    VCN   CB
-    M14   nfet  5     1     5     CA     VBN   VSSA
-    M15   nfet  5     1     5     CB     VBN   VSSA
+    M14   nfet  6     1     2     CA     VBN   VSSA
+    M15   nfet  6     1     2     CB     VBN   VSSA
     M16   plvt  8     1     2     CMO    CMO   VDDA
 }
 
@@ -38,17 +38,17 @@ set devices {
 # ------------------------------------------------------------------------------
 # Rows run from the top down, PMOS (p) above NMOS (n). A name is one chunk of
 # that device, and a name after a minus sign is a one-finger dummy of its shape
-# with every terminal on the rail. The tail is split about the input pair. M4,
-# M5 and M14, M15 have odd finger counts, so each pair is a common centroid
-# over two rows whose chunks mirror about the group's centre (ABABA over
-# BABAB, ABA over BAB).
+# with every terminal on the rail. The tail is split about the input pair. M4
+# and M5 have three fingers each, so they are a common centroid over two rows
+# whose chunks mirror about the centre (ABA over BAB). M14 and M15 flank them
+# with one finger a side, crossed between the two rows.
 
 set rows {
     p {-M1 M1 -M1 -M2 M2 M3 M3 M2 -M2 -M1 M1 -M1}
     p {-M8 M8 M9 M9 M8 -M8 -M16 M16 -M16}
     n {-M6 M6 M7 -M6 -M10 M10 M11 M13 M12 -M10}
-    n {-M4 M4:2 M5:2 M4:1 M5:2 M4:2 -M4 -M14 M14:1 M15:3 M14:1 -M14}
-    n {-M4 M5:2 M4:2 M5:1 M4:2 M5:2 -M4 -M14 M15:1 M14:3 M15:1 -M14}
+    n {-M14 M14 -M14 -M4 M4 M5 M4 -M4 -M14 M15 -M14}
+    n {-M14 M15 -M14 -M4 M5 M4 M5 -M4 -M14 M14 -M14}
 }
 
 # Vertical metal3 spines, left to right, each pair mirrored about the centre

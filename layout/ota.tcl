@@ -17,17 +17,17 @@ set cell ota
 set devices {
     M1    nlvt  48    0.15  8     SPN    INP   TAIL
     M2    nlvt  48    0.15  8     SPP    INN   TAIL
-    M3    nfet  116   0.5   58    TAIL   VBT   VSSA
-    M4    pfet  480   0.5   240   SPN    VBP   VDDA
-    M5    pfet  480   0.5   240   SPP    VBP   VDDA
+    M3    nfet  116   0.5   29    TAIL   VBT   VSSA
+    M4    pfet  480   0.5   120   SPN    VBP   VDDA
+    M5    pfet  480   0.5   120   SPP    VBP   VDDA
     M6    plvt  360   0.5   36    OUTP   GPP   SPP
     M7    plvt  360   0.5   36    OUTN   GPN   SPN
     M8    nlvt  60    0.5   10    OUTP   GNP   SNP
     M9    nlvt  60    0.5   10    OUTN   GNN   SNN
-    M10   nfet  42    1     42    SNP    VBN   VSSA
-    M11   nfet  42    1     42    SNN    VBN   VSSA
-    M12   nfet  36    1     36    SNP    CMC   VSSA
-    M13   nfet  36    1     36    SNN    CMC   VSSA
+    M10   nfet  42    1     14    SNP    VBN   VSSA
+    M11   nfet  42    1     14    SNN    VBN   VSSA
+    M12   nfet  36    1     12    SNP    CMC   VSSA
+    M13   nfet  36    1     12    SNN    CMC   VSSA
 }
 
 # ------------------------------------------------------------------------------
@@ -37,7 +37,9 @@ set devices {
 # that device, and a name after a minus sign is a one-finger dummy of its shape
 # with every terminal on the rail. The input pair is a common centroid over
 # two rows (ABBA over BAAB). The folding sources repeat that pair of rows
-# twice, and the sinks are interdigitated over two rows the same way.
+# twice, and the sinks are interdigitated over two rows the same way. The
+# tail's 29 fingers are split 10, 9, 10 so that the row mirrors about the
+# centre.
 
 set rows {
     p {-M4 M4 M5 M5 M4 -M4}
@@ -50,7 +52,7 @@ set rows {
     n {-M10 M13 M12 M11 M10 -M10}
     n {-M1 M1 M2 M2 M1 M1 M2 M2 M1 -M1}
     n {-M1 M2 M1 M1 M2 M2 M1 M1 M2 -M1}
-    n {-M3 M3 M3 -M3}
+    n {-M3 M3:10 M3:9 M3:10 -M3}
 }
 
 # Vertical metal3 spines, left to right, each pair mirrored about the centre
