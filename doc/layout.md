@@ -8,52 +8,52 @@ Every block has PMOS rows in one n-well with an n-tap guard ring, above NMOS row
 
 A rail track in its own region crosses the block and is tied to the guard ring at both ends. Every other track ends just past its outermost via or its spine, so a signal net carries metal2 only where its own devices and spine are.
 
-The matched groups are arranged as follows. Every group has a dummy at each end, and the fingers per chunk are those of the present device tables.
+The matched groups are arranged as follows. Every group has a dummy at each end, and the fingers per chunk are those of the present device tables. Every device with its gate on VBP, and the ota tail, has fingers of 4 um, and every device with its gate on VBN or CMC has fingers of 3 um.
 
 | Block | Devices | Arrangement | Fingers per chunk |
 |---|---|---|---|
 | ota | M1, M2 (input pair) | two-dimensional common centroid, ABBAABBA over BAABBAAB | 1 |
-| ota | M4, M5 (folding sources) | ABBA over BAAB, twice, in four rows | 30 |
+| ota | M4, M5 (folding sources) | ABBA over BAAB, twice, in four rows | 15 |
 | ota | M6, M7 (PMOS cascodes) | ABBA | 18 |
 | ota | M8, M9 (NMOS cascodes) | ABBA | 5 |
-| ota | M10, M11 (VBN sinks) and M12, M13 (CMC sinks) | ABCD over DCBA in two rows | 21 (M10, M11), 18 (M12, M13) |
-| ota | M3 (tail) | two chunks | 29 |
+| ota | M10, M11 (VBN sinks) and M12, M13 (CMC sinks) | ABCD over DCBA in two rows | 7 (M10, M11), 6 (M12, M13) |
+| ota | M3 (tail) | three chunks | 10, 9, 10 |
 | boostp | M2, M3 (input pair) | ABBA, with a tail chunk on each side | 1 |
-| boostp | M4, M5 (folding sinks) | ABABA over BABAB | 2, 2, 1, 2, 2 |
-| boostp | M14, M15 (CM detector tails) | ABA over BAB | 1, 3, 1 |
+| boostp | M4, M5 (folding sinks) | ABA over BAB | 1 |
+| boostp | M14, M15 (CM detector tails) | one chunk on each side of M4 and M5, crossed between the rows | 1 |
 | boostp | M8, M9 (loads) | ABBA | 1 |
 | boostp | M6, M7 (cascodes) | AB | 1 |
 | boostn | M2, M3 (input pair) | ABBA, with a tail chunk on each side | 4 |
-| boostn | M4, M5 (folding sources) | ABBA | 11 |
-| boostn | M14, M15 (CM detector tails) | ABBA | 10 |
+| boostn | M4, M5 (folding sources) | ABABA over BABAB | 2, 3, 1, 3, 2 |
+| boostn | M14, M15 (CM detector tails) | one chunk on each side of M4 and M5, crossed between the rows | 5 |
 | boostn | M6, M7 (cascodes) | ABBA | 2 |
 | boostn | M8, M9 (loads) | AB | 1 |
 | boostp, boostn | M10 to M13 | one row as M10 M11 M13 M12, each pair mirrored about the group's centre | 1 in boostp, 4 in boostn |
-| boostp, boostn | M1 (tail) | two chunks, one on each side of the input pair | 12 in boostp, 6 in boostn |
+| boostp, boostn | M1 (tail) | two chunks, one on each side of the input pair | 6 in boostp, 2 in boostn |
 
-A row entry such as `M4:2` fixes a chunk at two fingers. The free chunks of a device share the fingers that remain, the earlier ones in row order taking the odd fingers. The pairs of boostp with odd finger counts (9 for M4 and M5, 5 for M14 and M15) use fixed counts, because an odd count cannot be split into an ABBA row that mirrors about its centre. Each of their two rows mirrors about the group's centre, so the centroids of the two devices coincide across the row, and the rows differ by one finger of each device.
+A row entry such as `M4:2` fixes a chunk at two fingers. The free chunks of a device share the fingers that remain, the earlier ones in row order taking the odd fingers. An odd finger count cannot be split into an ABBA row that mirrors about its centre, so the three odd counts are drawn as follows. The folding pairs of the boosters (3 fingers in boostp, 11 in boostn) lie in two rows, each of which mirrors about the block's centre. The centroids of the two devices coincide across each row, and the rows differ by one finger of each device. The ota tail has fixed counts of 10, 9 and 10, so its row mirrors about the centre as well. The CM detector tails of both boosters take the two ends of the folding rows, M14 at the top left and the bottom right and M15 at the other two corners, so their centroids meet at the centre too.
 
 ## 2. Areas and wiring
 
-The figures below come from `signoff run signoff/ota_gb.toml -j 2` at commit d810135 (extracted layouts, capacitance only).
+The figures below come from `signoff run signoff/ota_gb.toml -j 2` at commit cb72d1f (extracted layouts, capacitance only).
 
 | Block | Size (um) | Area (um²) | Wiring capacitance (fF) |
 |---|---|---|---|
-| ota | 111.3 x 120.5 | 13408 | 1659 |
-| boostp | 44.7 x 63.8 | 2847 | 279 |
-| boostn | 48.3 x 58.7 | 2832 | 406 |
+| ota | 68.8 x 134.4 | 9243 | 1236 |
+| boostp | 35.2 x 67.8 | 2383 | 230 |
+| boostn | 40.4 x 66.8 | 2697 | 392 |
 
 The wiring capacitance of the nodes that set the settling is listed below, summed over every extracted capacitor on the net (to the rails and to other nets) in the same run. A node that runs between blocks is given in each block.
 
 | Node | ota (fF) | Booster (fF) | Largest parts in ota |
 |---|---|---|---|
-| SPP, SPN | 257.5, 255.7 | 5.9, 4.6 (boostn) | VDDA 115 to 120, OUTP/OUTN 44 to 45, SPN/SPP 27, VBP 27 |
-| OUTP, OUTN | 85.3, 82.9 | | SPP/SPN 45, GPP/GPN 13 |
-| SNP, SNN | 61.1, 60.1 | 2.6, 2.1 (boostp) | VSSA 28 to 32, SNN/SNP 9, OUTP/OUTN 9 |
-| GPP, GPN | 38.7, 38.8 | 13.8, 15.1 (boostn) | SPP/SPN 14, OUTP/OUTN 13 |
-| GNP, GNN | 8.9, 8.4 | 8.7, 9.5 (boostp) | VSSA 3, OUTP/OUTN 2 |
+| SPP, SPN | 218.1, 216.5 | 6.0, 4.7 (boostn) | VDDA 88 to 94, OUTP/OUTN 44 to 45, VBP 23 to 24, SPN/SPP 17, TAIL 15 |
+| OUTP, OUTN | 85.3, 82.9 | | SPP/SPN 44 to 45, GPP/GPN 13 |
+| SNP, SNN | 39.7, 39.3 | 2.6, 2.1 (boostp) | VSSA 14 to 17, OUTP/OUTN 8 to 9, SNN/SNP 4 |
+| GPP, GPN | 38.7, 38.8 | 13.8, 15.2 (boostn) | SPP/SPN 14 to 15, OUTP/OUTN 13 |
+| GNP, GNN | 8.9, 8.4 | 8.9, 9.7 (boostp) | VSSA 2 to 3, OUTP/OUTN 2 to 3 |
 
-The folding nodes dominate. Their capacitance to VDDA is the metal over the n-well of about 140 drain and source strips a side (120 of the folding source, 20 of the cascode) and of five strip channels. Their coupling to the outputs was not split further, but by length it lies mostly along the 10 um strips of the PMOS cascodes. The channels take most of the area, since the block is as wide as the folding-source and sink rows (about 105 um) and the narrower rows below leave their sides empty.
+The folding nodes dominate. Their capacitance to VDDA is the metal over the n-well of about 84 drain and source strips a side (64 of the folding source, 20 of the cascode) and of five strip channels. Their coupling to the outputs was not split further, but by length it lies mostly along the 10 um strips of the PMOS cascodes. The sinks now fill two rows of about 41 um, so SNP and SNN carry a third less wiring than at the earlier finger counts. The block is as wide as the cascode row (about 65 um), and the folding rows (about 56 um) and the rows below leave their sides empty, so the channels still take most of the area.
 
 ## 3. Results
 
@@ -61,22 +61,27 @@ The run above passed DRC and LVS on all three blocks (13, 16 and 16 devices), an
 
 | Corner | core_gain (dB) |
 |---|---|
-| tt | 94.29 |
-| ss_n40 | 93.05 |
-| ss_85 | 88.97 |
-| ff_n40 | 96.02 |
+| tt | 94.17 |
+| ss_n40 | 93.27 |
+| ss_85 | 88.90 |
+| ff_n40 | 95.60 |
 
-The row's limit is 80 dB. The whole run took 174 s of wall time on this machine.
+The row's limit is 80 dB. The whole run took 98 s of wall time on this machine. The extracted ota holds 451 transistors (429 fingers and 22 dummies), against 802 fingers and the same dummies at the earlier finger counts.
 
-With this extracted core at commit d810135, `signoff sim signoff/keen-hold.toml settle --corner ss_85` gave settle_ns = 17.91 and `signoff sim signoff/keen-hold.toml loop --corner ss_85` gave a phase margin of 79.2 degrees at 67.3 MHz. Every other block was simulated from its schematic in those runs, and no other corner was run.
+The whole circuit was then simulated with this extracted core at commit cb72d1f, every other block from its schematic, in the runs below. No other bench or corner was run with this drawing, and the loop bench was not rerun.
+
+| Command | Result | Wall time |
+|---|---|---|
+| `signoff sim signoff/keen-hold.toml settle --corner ss_85 -j 2` | settle_ns = 17.22, tail 0.014 % | 176 s |
+| `signoff sim signoff/keen-hold.toml offset --corner tt --samples 0 -j 1` | offset_mv = -0.003 | 63 s |
 
 ## 4. What the layout forced
 
 No length, finger count or device was changed by the layout, and every device keeps the schematic's W, L and nf. The input pair at L = 0.15 um needs one finger per chunk, so its two rows hold eight chunks of each device (ABBAABBA over BAABBAAB). The generator alternates the gate contacts of neighbouring fingers between top and bottom when L is under 0.26 um, which the channels cannot reach, so such a device must have one chunk for every finger. The finger split in layout/draw.tcl refuses any other.
 
-The folding sources grew to 240 fingers a device, which fill four rows of about 103 um at 30 fingers a chunk. Two rows at that pitch would have been twice as wide as the sink rows. Every one of the four rows holds a strip channel with SPP and SPN, and these channels give the folding nodes most of their wiring.
+The folding sources have 120 fingers of 4 um a device, which fill four rows of about 56 um at 15 fingers a chunk. Every one of the four rows holds a strip channel with SPP and SPN, and these channels give the folding nodes most of their wiring. Two rows of 30 fingers a chunk were also drawn and extracted with `signoff extract`. They gave a block of 106.7 x 114.6 um (12228 um², a third more) and only 6 to 7 fF less on SPP and SPN (211.7 and 209.3 fF), so the four rows were kept.
 
-When every track crossed the whole block, the same sizes gave 320 fF on SPP and SPN, 110 fF on the outputs and 90 fF on SNP and SNN, and settle_ns at ss_85 was 18.88 (commit ce4eb98). Ending the signal tracks at their last via brought the settling to the figure of section 3.
+At the earlier finger counts (240 fingers of 2 um in each folding source), tracks that crossed the whole block gave 320 fF on SPP and SPN and settle_ns = 18.88 at ss_85 (commit ce4eb98), and tracks that end at their last via gave 257 fF and 17.91 ns (commit d810135).
 
 The gain bench can no longer probe devices by name, because extraction renumbers them. It prints the boosters' load headroom from node voltages instead (doc/failures/gain-bench-device-probes.md).
 
@@ -84,7 +89,7 @@ The bias generator in the gain bench is not drawn. signoff/ota_gb.toml includes 
 
 ## 5. Resizing
 
-The device table at the top of each script holds kind, W, L, nf and the three terminals, and the floorplan below it lists the chunks of each row. A new W, L or nf is an edit of that table and `make layout`, and the chunks, channels, spines and guard rings follow. The fingers are shared among the chunks that the floorplan gives a device, so a new nf that leaves fewer fingers than chunks, that no longer matches a row's fixed counts, or that leaves a device under L = 0.26 um with more fingers than chunks, stops the script with an error and needs a floorplan edit. In ota this means that a new nf for the input pair needs new rows, and that the cascodes, sinks and folding sources can grow in W, nf or L as table edits as long as L stays at 0.26 um or above.
+The device table at the top of each script holds kind, W, L, nf and the three terminals, and the floorplan below it lists the chunks of each row. A new W, L or nf is an edit of that table and `make layout`, and the chunks, channels, spines and guard rings follow. The fingers are shared among the chunks that the floorplan gives a device, so a new nf that leaves fewer fingers than chunks, that no longer matches a row's fixed counts, or that leaves a device under L = 0.26 um with more fingers than chunks, stops the script with an error and needs a floorplan edit. In ota this means that a new nf for the input pair needs new rows, that a new nf for the tail needs new fixed counts, and that the cascodes, sinks and folding sources can grow in W, nf or L as table edits as long as L stays at 0.26 um or above. The fixed counts of M4 and M5 in boostn change with their nf in the same way.
 
 ## 6. Planted fault
 
