@@ -103,12 +103,12 @@ schematic netlists (no layout exists yet).
        fault sets the VBT branch source of bias to a quarter of its width,
        which halves the model's crossover (83.4 to 42.7 MHz) and slew rate
        (0.121 to 0.055 V/ns) at tt (`make model-fault`,
-       doc/records/model_fault_bias_tail.txt). It also lowers the gain at
-       fast devices, 1.62 V and 85 C, from 81.1 to 77.0 dB, so it is aimed
-       at the row gain_ff_low_supply_hot, one 30 s run (`signoff sim` of
-       gain on a patched copy). settle catches it too (27.3 ns at tt) at
-       about twenty times the cost. Caught in the whole ``.ci/run``
-       on a clean clone of commit 213d19e.
+       doc/records/model_fault_bias_tail.txt, a record of the core before
+       its headroom resizing). With the resized core the gain at fast
+       devices, 1.62 V and 85 C only falls from about 86 to 83.0 dB, so the
+       fault is aimed at the noise row. The lower input transconductance
+       takes it from 204.6 to 230.1 uV at ff_n40 (`signoff sim` of noise on a
+       patched copy, core extracted), in four short runs.
    * - R9
      - With boostp's inputs swapped, a symmetric DC solution still exists and
        the 1 Hz gain can even rise.
