@@ -22,15 +22,15 @@ set devices {
     M5    pfet  44    0.5   11    FN     VBP   VDDA
     M6    plvt  16    0.5   4     GPP    VCP   FP
     M7    plvt  16    0.5   4     GPN    VCP   FN
-    M8    nfet  2     1     1     GPP    CMI   VSSA
-    M9    nfet  2     1     1     GPN    CMI   VSSA
+    M8    nfet  4     2     2     GPP    CMI   VSSA
+    M9    nfet  4     2     2     GPN    CMI   VSSA
     M10   plvt  16    0.5   4     VSSA   GPP   CA
     M11   plvt  16    0.5   4     CMO    VCP   CA
     M12   plvt  16    0.5   4     VSSA   GPN   CB
     M13   plvt  16    0.5   4     CMO    VCP   CB
     M14   pfet  40    0.5   10    CA     VBP   VDDA
     M15   pfet  40    0.5   10    CB     VBP   VDDA
-    M16   nfet  4     1     2     CMO    CMO   VSSA
+    M16   nfet  8     2     4     CMO    CMO   VSSA
 }
 
 # ------------------------------------------------------------------------------
@@ -47,7 +47,7 @@ set rows {
     p {-M14 M14 -M14 -M4 M4:2 M5:3 M4:1 M5:3 M4:2 -M4 -M14 M15 -M14}
     p {-M14 M15 -M14 -M4 M5:2 M4:3 M5:1 M4:3 M5:2 -M4 -M14 M14 -M14}
     p {-M6 M6 M7 M7 M6 -M6 -M10 M10 M11 M13 M12 -M10}
-    n {-M8 M8 M9 -M8 -M16 M16 -M16}
+    n {-M8 M8 M9 M9 M8 -M8 -M16 M16 M16 -M16}
     n {-M1 M1 -M1 -M2 M2 M3 M3 M2 -M2 -M1 M1 -M1}
 }
 

@@ -44,10 +44,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -160 0 1 {name=M7 L=0.5 W=16 nf=4 mult=1
 T {cascode: core density on VCP} 1030 -195 0 1 0.2 0.2 {}
 C {lab_pin.sym} 180 -160 0 0 {name=l1003 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1080 -160 0 1 {name=l1004 sig_type=std_logic lab=VCP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=M8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {load: 16 uA, long for gain} 230 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -40 0 1 {name=M9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {load: 16 uA, long for gain} 1030 -75 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=M8 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load: 15 uA, L 2 for gain} 230 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -40 0 1 {name=M9 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load: 15 uA, L 2 for gain} 1030 -75 0 1 0.2 0.2 {}
 C {lab_pin.sym} 180 -40 0 0 {name=l1005 sig_type=std_logic lab=CMI}
 C {lab_pin.sym} 1080 -40 0 1 {name=l1006 sig_type=std_logic lab=CMI}
 C {sky130_fd_pr/nfet_01v8.sym} 430 -120 0 0 {name=M2 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -75,8 +75,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1940 -260 0 0 {name=M15 L=0.5 W=40 nf=10 mult=1 a
 T {CM tail: 33 uA, balances the loads} 1970 -295 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -260 0 0 {name=l1012 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1920 -260 0 0 {name=l1013 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} 1670 0 0 0 {name=M16 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CM diode: two load fingers} 1700 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1670 0 0 0 {name=M16 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CM diode: two loads, L 2} 1700 -35 0 0 0.2 0.2 {}
 N 220 -320 1040 -320 {lab=VDDA}
 N 1040 -320 1420 -320 {lab=VDDA}
 N 1420 -320 1960 -320 {lab=VDDA}
