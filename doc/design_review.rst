@@ -105,10 +105,11 @@ schematic netlists (no layout exists yet).
        (0.121 to 0.055 V/ns) at tt (`make model-fault`,
        doc/records/model_fault_bias_tail.txt, a record of the core before
        its headroom resizing). With the resized core the gain at fast
-       devices, 1.62 V and 85 C only falls from about 86 to 83.0 dB, so the
-       fault is aimed at the noise row. The lower input transconductance
-       takes it from 204.6 to 230.1 uV at ff_n40 (`signoff sim` of noise on a
-       patched copy, core extracted), in four short runs.
+       devices, 1.62 V and 85 C stayed above 80 dB with the fault (83.0 dB
+       at commit 15dd9e7), so the fault is aimed at the noise row. The lower input transconductance
+       takes it from 204.0 to 247.5 uV at ff_n40 and above 220 uV at every
+       corner (the faults check of the whole run of commit 3df18d8, core
+       extracted), in four short runs.
    * - R9
      - With boostp's inputs swapped, a symmetric DC solution still exists and
        the 1 Hz gain can even rise.
@@ -362,7 +363,8 @@ table unless a run is named here.
        also judged on quarter-scale steps (benches/settle_quarter.sp), which
        the fit never sees (doc/failures/model-settling.md).
      - model_agree and the project row model_agree_quarter (at most 1.5 ns)
-       at every corner.
+       at every corner. The whole run of commit 3df18d8 gave 1.05 and
+       1.12 ns at ss_n40, the worst corner of both.
    * - L2
      - In 16 mismatch samples the gain at one end of the range fell to
        73.7 dB at ss_85 and 74.3 dB at fast devices, 1.62 V and 85 C,
@@ -380,7 +382,8 @@ table unless a run is named here.
        (doc/failures/gain-bench-mismatch-offset.md).
      - Project rows gain_mismatch (ss_85) and gain_ff_low_supply_hot_mismatch
        (ff_n40 at 1.62 V and 85 C), 16 fixed-seed samples each, at least
-       80 dB.
+       80 dB. The whole run of commit 3df18d8 gave 87.6 and 84.1 dB as the
+       lowest samples (core extracted).
    * - L3
      - The comparators sit straight on the held outputs. Both firing moved
        OUTP - OUTN by about 5 mV at tt, still 0.3 mV after 5 ns.
@@ -394,4 +397,5 @@ table unless a run is named here.
      - The capacitor is in benches/boostloop.sp. On the old core it moved
        boostn's margin at ff_n40 from 59.8 to 58.1 degrees (`signoff sim`,
        core extracted).
-     - boostn_pm row.
+     - boostn_pm row, 61.4 degrees worst (tt) with the resized core in the
+       whole run of commit 3df18d8.

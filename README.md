@@ -14,46 +14,49 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
 
 ## 1. Results
 
-The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit 213d19e, on 2026-12-22. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
+The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit 3df18d8, on 2026-12-23. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 18.32 ns | ss_85 | core extracted | met |
-| settle_16 (stretch) | ≤ 16 ns | 18.32 ns | ss_85 | core extracted | missed |
-| gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 83.63 dB | ss_85 | core extracted | met |
-| gain_90 (stretch) | ≥ 90 dB | 83.63 dB | ss_85 | core extracted | missed |
-| pm, main loop | ≥ 60 deg | 76.41 deg | ss_n40 | core extracted | met |
-| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.024 % | ss_85 | core extracted | met |
-| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 197.4 uV | ff_n40 | core extracted | met |
-| power at tt | ≤ 2.4 mW | 2.21 mW | tt | core extracted | met |
+| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 17.13 ns | ss_85 | core extracted | met |
+| settle_16 (stretch) | ≤ 16 ns | 17.13 ns | ss_85 | core extracted | missed |
+| gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 91.39 dB | ss_85 | core extracted | met |
+| gain_90 (stretch) | ≥ 90 dB | 91.39 dB | ss_85 | core extracted | met |
+| pm, main loop | ≥ 60 deg | 76.46 deg | ss_n40 | core extracted | met |
+| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.013 % | ss_85 | core extracted | met |
+| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 204.0 uV | ff_n40 | core extracted | met |
+| power at tt | ≤ 2.4 mW | 2.19 mW | tt | core extracted | met |
 | selftest_pass | 1 | 1 | all | core extracted | met |
 | selftest_clocks | ≤ 32 | 17 | all | core extracted | met |
 | selftest_mismatch, 6 samples | 1 | 1 | tt | core extracted | met |
-| model_agree | ≤ 1.5 ns | 1.31 ns | ss_n40 | model against core extracted | met |
-| function_tt | ≤ 0.5 LSB | 0.354 LSB | tt | core extracted | met |
-| function | ≤ 1 LSB | 0.740 LSB | ff_n40 | core extracted | met |
-| startup | ≤ 2000 ns | 356 ns | ss_n40 | core extracted | met |
-| cm_pm, lower of track and hold | ≥ 45 deg | 89.4 deg | ff_n40 | core extracted | met |
-| boostp_pm | ≥ 45 deg | 64.2 deg | ff_n40 | core extracted | met |
-| boostn_pm | ≥ 45 deg | 59.8 deg | ff_n40 | core extracted | met |
-| boostp_cm_pm | ≥ 45 deg | 59.5 deg | ff_n40 | core extracted | met |
-| boostn_cm_pm | ≥ 45 deg | 83.1 deg | tt | core extracted | met |
-| offset, sigma of 30 samples (reported) | none | 3.70 mV | tt | core extracted | reported |
+| model_agree | ≤ 1.5 ns | 1.05 ns | ss_n40 | model against core extracted | met |
+| function_tt | ≤ 0.5 LSB | 0.341 LSB | tt | core extracted | met |
+| function | ≤ 1 LSB | 0.781 LSB | ff_n40 | core extracted | met |
+| startup | ≤ 2000 ns | 406 ns | ss_n40 | core extracted | met |
+| cm_pm, lower of track and hold | ≥ 45 deg | 82.7 deg | ss_n40 | core extracted | met |
+| boostp_pm | ≥ 45 deg | 61.5 deg | ff_n40 | core extracted | met |
+| boostn_pm | ≥ 45 deg | 61.4 deg | tt | core extracted | met |
+| boostp_cm_pm | ≥ 45 deg | 65.4 deg | ff_n40 | core extracted | met |
+| boostn_cm_pm | ≥ 45 deg | 83.1 deg | ss_85 | core extracted | met |
+| offset, sigma of 30 samples (reported) | none | 3.35 mV | tt | core extracted | reported |
 | seq_bench, failures of the sequencer testbench | 0 | 0 | no corner | RTL around the model | met |
 | seq_reset, outputs X or Z after reset | 0 | 0 | no corner | RTL in Icarus | met |
 | seq_route, violations after routing | 0 | 0 | slow and fast views | stock flow | met |
 | seq_setup | ≥ 0 ns | 13.03 ns | slow and fast views | stock flow | met |
 | seq_hold | ≥ 0 ns | 0.113 ns | slow and fast views | stock flow | met |
-| sinad, 8.125 MHz sine (project) | ≥ 62 dB | 71.0 dB | ss_n40 | core extracted | met |
-| function_cm, output common mode (project) | ≤ 20 mV | 12.7 mV | ff_n40 | core extracted | met |
-| gain at ff, 1.62 V, 85 C (project) | ≥ 80 dB | 81.1 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
+| sinad, 8.125 MHz sine (project) | ≥ 62 dB | 69.9 dB | ss_n40 | core extracted | met |
+| function_cm, output common mode (project) | ≤ 20 mV | 9.5 mV | ss_85 | core extracted | met |
+| gain at ff, 1.62 V, 85 C (project) | ≥ 80 dB | 87.6 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
+| gain_mismatch, lowest of 16 samples (project) | ≥ 80 dB | 87.6 dB | ss_85 | core extracted | met |
+| gain_ff_low_supply_hot_mismatch, lowest of 16 samples (project) | ≥ 80 dB | 84.1 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
+| model_agree_quarter, ±0.125 V held steps (project) | ≤ 1.5 ns | 1.12 ns | ss_n40 | model against core extracted | met |
 | tgsw_ron, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 1171 ohm | ss_n40 | schematic | met |
-| clkgen gaps (project) | 0.3 to 1.5 ns | 0.52 to 1.42 ns | ff_n40, ss_n40 | schematic | met |
+| clkgen gaps (project) | 0.3 to 1.5 ns | 0.51 to 1.45 ns | ff_n40, ss_n40 | schematic | met |
 | cmp_decision at 5 mV (project) | ≤ 2 ns | 1.39 ns | ss_n40 | schematic | met |
 | cmp_eval_current (project) | ≤ 2 uA | 0.005 uA | ss_85 | schematic | met |
-| clkgen_power (project) | ≤ 150 uW | 122 uW | ff_n40 | schematic | met |
+| clkgen_power (project) | ≤ 150 uW | 121 uW | ff_n40 | schematic | met |
 
-The run ended SIGNOFF PASS for both configurations. signoff/ota_gb.toml signed off the drawn core (DRC and LVS clean on all three blocks, the planted tail-contact fault caught, core_gain at 83.6 dB worst at ss_85, extracted). signoff/keen-hold.toml met all 38 rows that gate and caught its three planted faults: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (gain_ff_low_supply_hot). The stretch rows settle_16 and gain_90 are printed as missed, gate nothing, and stand in signoff/pending with their figures.
+The run ended SIGNOFF PASS for both configurations. signoff/ota_gb.toml signed off the drawn core (DRC and LVS clean on all three blocks, the planted tail-contact fault caught, core_gain at 91.39 dB worst at ss_85, extracted). signoff/keen-hold.toml met all 41 rows that gate and caught its three planted faults: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (noise). The stretch row settle_16 is printed as missed, gates nothing, and stands in signoff/pending with its figure. signoff/pending also lists the later work that is not built yet.
 
 ## 2. Use
 
@@ -138,4 +141,5 @@ doc/datasheet.md is the IP's datasheet, with its curves in doc/plots/ (generated
 
 The two gain rows with 16 mismatch samples (gain_mismatch at ss_85 and gain_ff_low_supply_hot_mismatch at ff_n40, 1.62 V and 85 C) run benches/gain_edge.sp, which is the gain bench's circuit at its two edge levels only. The lowest gain lay at an edge level in all 32 samples and at the nominal corners, and the edge bench gave the same figure as the 15-point bench for every sample, in 15 CPU-seconds a sample against 31. The two rows together take about 490 CPU-seconds, or about 60 s of wall time at eight runs at a time. These times come from `signoff sim` runs, two at a time on this machine, and not from a whole `.ci/run`.
 
-One whole `.ci/run` on a clean clone of commit 213d19e, with an empty HOME, took 1257 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench: 1160 s for the rows of signoff/keen-hold.toml and 30 s for its faults. Read from the times of its run folders, the longest single run was the power bench at tt (414 s, a 2 us transient of the whole IP), followed by function at each corner (246 to 265 s) and the model bench's transistor settle run (218 to 247 s). The model bench took 269 to 300 s a corner. The spec runs of that CI used about 159 CPU-minutes, so a 2-core machine is expected to need about 80 minutes. The whole run of the commit before, a407126, took 1928 s with the same figures: 1504 s for the rows and 332 s for the faults, because the bias tail fault then reran the settle bench at four corners, two at a time.
+One whole `.ci/run` on a clean clone of commit 3df18d8, with an empty HOME, took 1371 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench: 1231 s for the rows of signoff/keen-hold.toml and 35 s for its faults. Every extracted finger is a transistor of its own in the simulated netlist, so the finger counts of the core set much of the CI time. With the sinks at 1 um and the folding sources at 2 um fingers (802 fingers in the extracted ota), the whole run of commit 15dd9e7 took 2615 s. At 3 um and 4 um fingers the ota has 429 fingers and 22 dummies.
+

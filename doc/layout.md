@@ -27,7 +27,7 @@ The matched groups are arranged as follows. Every group has a dummy at each end,
 | boostn | M4, M5 (folding sources) | ABABA over BABAB | 2, 3, 1, 3, 2 |
 | boostn | M14, M15 (CM detector tails) | one chunk on each side of M4 and M5, crossed between the rows | 5 |
 | boostn | M6, M7 (cascodes) | ABBA | 2 |
-| boostn | M8, M9 (loads) | AB | 1 |
+| boostn | M8, M9 (loads, L = 2 um) | ABBA | 1 |
 | boostp, boostn | M10 to M13 | one row as M10 M11 M13 M12, each pair mirrored about the group's centre | 1 in boostp, 4 in boostn |
 | boostp, boostn | M1 (tail) | two chunks, one on each side of the input pair | 6 in boostp, 2 in boostn |
 
@@ -35,7 +35,7 @@ A row entry such as `M4:2` fixes a chunk at two fingers. The free chunks of a de
 
 ## 2. Areas and wiring
 
-The figures below come from `signoff run signoff/ota_gb.toml -j 2` at commit cb72d1f (extracted layouts, capacitance only).
+The figures below come from `signoff run signoff/ota_gb.toml -j 2` at commit cb72d1f (extracted layouts, capacitance only). boostn's loads and common-mode diode were then lengthened to L = 2 um (commit 3df18d8), and the whole `.ci/run` of that commit gave the same areas and 402 fF of wiring for boostn.
 
 | Block | Size (um) | Area (um²) | Wiring capacitance (fF) |
 |---|---|---|---|
@@ -59,14 +59,14 @@ The folding nodes dominate. Their capacitance to VDDA is the metal over the n-we
 
 The run above passed DRC and LVS on all three blocks (13, 16 and 16 devices), and the planted fault below was caught. The core_gain row, the lowest DC gain of the extracted core over outputs of 0.60 to 1.10 V, gave the following figures.
 
-| Corner | core_gain (dB) |
-|---|---|
-| tt | 94.17 |
-| ss_n40 | 93.27 |
-| ss_85 | 88.90 |
-| ff_n40 | 95.60 |
+| Corner | core_gain (dB), cb72d1f | core_gain (dB), 3df18d8 |
+|---|---|---|
+| tt | 94.17 | 96.09 |
+| ss_n40 | 93.27 | 95.94 |
+| ss_85 | 88.90 | 91.39 |
+| ff_n40 | 95.60 | 96.88 |
 
-The row's limit is 80 dB. The whole run took 98 s of wall time on this machine. The extracted ota holds 451 transistors (429 fingers and 22 dummies), against 802 fingers and the same dummies at the earlier finger counts.
+The row's limit is 80 dB. The second column is from the whole `.ci/run` of commit 3df18d8, with boostn's longer loads. The sign-off run at cb72d1f took 98 s of wall time on this machine. The extracted ota holds 451 transistors (429 fingers and 22 dummies), against 802 fingers and the same dummies at the earlier finger counts.
 
 The whole circuit was then simulated with this extracted core at commit cb72d1f, every other block from its schematic, in the runs below. No other bench or corner was run with this drawing, and the loop bench was not rerun.
 
