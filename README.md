@@ -123,7 +123,7 @@ size/grid.txt lists the sizes open to the search, one line each as `cell.device.
 
 Every run reads the current leaf netlists from build/xschem and writes sized copies and one deck a corner to build/size, with each grid device's size replaced by a parameter and the kit's junction-area formulas kept. A deck holds the hold network of benches/loop.sp on benches/fixtures/stage_env.spice together with the circuit of benches/gain.sp, whose core gets a supply of its own, so changes to those files and to spice/ reach the search without edits. Each worker keeps one ngspice a corner loaded, sets sizes with `alterparam` and `reset`, and starts every operating point from nodesets taken at the schematic sizes. An evaluation stops at the first corner whose figures are missing, or once its cost can no longer be accepted. The search sweeps 10 points a decade, and the figures in the record are rerun at the benches' 20.
 
-The committed record (`make size-ota BUDGET=240 WORKERS=4`) is from the present schematic, at ss_85, ss_n40, ff_n40, tt and ff_n40 moved to 1.62 V and 85 C. Every transistor of the core and both boosters keeps 113.9 mV or more above its saturation voltage there. The schematic's cost of 0.48 is almost all the 1.9 ns aim on tau at ss_85 (2.31 ns) and the 140 uV aim on the hold noise at ff_n40 (150.2 uV), which are design aims and not rows. The proposal was not taken into the schematics. It lowers tau at ss_85 to 1.94 ns with a wider input pair, more tail current and wider folding sources, but raises the core current by 0.16 mA, the hold noise at ff_n40 to 156.7 uV and brings the headroom down to 103.5 mV.
+The committed record (`make size-ota BUDGET=240 WORKERS=4`) is from the present schematic, at ss_85, ss_n40, ff_n40, tt and ff_n40 moved to 1.62 V and 85 C. Every transistor of the core and both boosters keeps 111.4 mV or more above its saturation voltage there. The schematic's cost of 0.43 is almost all the 1.9 ns aim on tau at ss_85 (2.29 ns) and the 140 uV aim on the hold noise at ff_n40 (151.6 uV), which are design aims and not rows. The proposal was not taken into the schematics. It lowers tau at ss_85 to 1.92 ns with wider folding sources and more tail current, but raises the core current by 0.18 mA and the hold noise at ff_n40 to 153.7 uV, and brings the headroom down to 100 mV.
 
 ## 6. Model and sequencer
 
