@@ -101,15 +101,16 @@ schematic netlists (no layout exists yet).
      - The faults check. The booster polarity fault is planted in the ota_gb
        wiring and caught by boostp_pm with the core extracted. The bias tail
        fault sets the VBT branch source of bias to a quarter of its width,
-       which halves the model's crossover (83.4 to 42.7 MHz) and slew rate
-       (0.121 to 0.055 V/ns) at tt (`make model-fault`,
-       doc/records/model_fault_bias_tail.txt, a record of the core before
-       its headroom resizing). With the resized core the gain at fast
-       devices, 1.62 V and 85 C stayed above 80 dB with the fault (83.0 dB
-       at commit 15dd9e7), so the fault is aimed at the noise row. The lower input transconductance
-       takes it from 204.0 to 247.5 uV at ff_n40 and above 220 uV at every
-       corner (the faults check of the whole run of commit 3df18d8, core
-       extracted), in four short runs.
+       which halves the model's crossover (87.8 to 43.1 MHz) and slew rate
+       (0.124 to 0.054 V/ns) at tt and raises its input-referred noise from
+       176 to 210 uV (`make model-fault` at commit c048dd7, core extracted,
+       doc/records/model_fault_bias_tail.txt). With the resized core the
+       gain at fast devices, 1.62 V and 85 C stayed above 80 dB with the
+       fault (83.0 dB at commit 15dd9e7), so the fault is aimed at the noise
+       row. The lower input transconductance takes it from 204.0 to
+       247.5 uV at ff_n40 and above 220 uV at every corner (the faults check
+       of the whole run of commit 3df18d8, core extracted), in four short
+       runs.
    * - R9
      - With boostp's inputs swapped, a symmetric DC solution still exists and
        the 1 Hz gain can even rise.
