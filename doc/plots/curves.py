@@ -10,6 +10,7 @@ GAIN_LINE     = re.compile(r"^cm (\S+) level (\S+) gain_db (\S+)$")
 GAIN_POINTS   = 15
 PART          = re.compile(r"^onoise[._](.+)$")
 SOURCE_SUFFIX = re.compile(r"(\.msky130_fd_pr__[a-z0-9_]+\..+|_thermal|_1overf)$")
+KIT_RESISTOR  = re.compile(r"\.x0\.r(?:body|head|tail)$")
 TRAPEZOID     = getattr(np, "trapezoid", None) or np.trapz
 
 
@@ -71,10 +72,13 @@ def read_parts(path):
         match = PART.match(name)
         if not match or name == "onoise_spectrum" or SOURCE_SUFFIX.search(name):
             continue
-        device = device_name(match.group(1))
-        if device in parts:
+        # The kit's poly resistor is a subcircuit whose body and head parts
+        # each make noise, so they are added in power under the instance name.
+        piece = KIT_RESISTOR.search(match.group(1))
+        device = device_name(KIT_RESISTOR.sub("", match.group(1)))
+        if device in parts and not piece:
             raise CurveError(f"{path}: {device} appears twice")
-        parts[device] = data[:, index]
+        parts[device] = np.hypot(parts[device], data[:, index]) if device in parts else data[:, index]
     if not parts:
         raise CurveError(f"{path}: no device columns")
     return data[:, 0], parts
