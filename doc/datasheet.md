@@ -4,7 +4,7 @@ keen-hold is a gain-of-two, fully differential sample-and-hold for the front of 
 
 ## 1. Description
 
-The stage is a flip-around circuit with bottom-plate sampling. While CLK is high (track, PH1) the sampling and feedback capacitors of each half take the selected input on their bottom plates, with their top plates at VCMI and the amplifier outputs shorted. The top-plate switch opens first (PH1E). While CLK is low (hold, PH2) the feedback capacitor closes the loop around the amplifier and the sampling capacitor's bottom plate goes to VCM, so the output is (Cs + Cf)/Cf = 2 times the sampled input. A switched-capacitor loop refreshed in PH1 holds the output common mode at VCM. Every input source (signal, VCM, and the quarter-scale taps VQP and VQN) has its own bottom-plate gates, so the signal passes a single switch.
+The stage is a flip-around circuit with bottom-plate sampling. While CLK is high (track, PH1) the sampling and feedback capacitors of each half take the selected input on their bottom plates, with their top plates at VCMI and the amplifier outputs shorted. The top-plate switch opens first (PH1E). While CLK is low (hold, PH2) the feedback capacitor closes the loop around the amplifier and the sampling capacitor's bottom plate goes to VCM, so the output is (Cs + Cf)/Cf = 2 times the sampled input. The output reset is on whenever PH2 is low, through both non-overlap gaps, so every hold starts from the common mode. A switched-capacitor loop refreshed in PH1 holds the output common mode at VCM. Every input source (signal, VCM, and the quarter-scale taps VQP and VQN) has its own bottom-plate gates, so the signal passes a single switch.
 
 ```
  INP,INN ─┐  own gates    ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
@@ -20,17 +20,19 @@ The blocks are listed below.
 
 | Block | Job |
 |---|---|
-| ota | NMOS lvt input pair (48/0.15 um, 290 uA tail), PMOS folding sources of 400 uA each, lvt PMOS and NMOS cascodes, sinks of which a share is steered by CMC |
+| ota | NMOS lvt input pair (48/0.15 um, 295 uA tail), PMOS folding sources of 400 uA each, lvt PMOS and NMOS cascodes, sinks of which a share is steered by CMC |
 | boostp | PMOS-input booster driving the NMOS cascode gates, with its own common-mode loop |
 | boostn | NMOS-input booster driving the PMOS cascode gates, with its own common-mode loop |
-| bias | cascode bias, VCMI and VBCM from the 20 uA reference current |
+| bias | cascode bias, VCMI and VBCM from the 20 uA reference current, VCN and VCP through resistor level shifts |
 | cmfb | switched-capacitor common-mode feedback, no static current |
 | tgsw, tgsw_input, tgsw_level | lvt transmission gates: tgsw (top plates, hold-phase bottom plates, output reset) with half-size dummies, tgsw_input for the signal and tgsw_level for VCM and the taps in track, both without dummies |
 | cmp (two) | differential-difference StrongARM comparators, clocked in test mode only |
 | clkgen | non-overlapping phases, early PH1E, sampling phases per source, CMPCK (sky130_fd_sc_hd cells) |
 | seq | self-test sequencer, SystemVerilog |
 
-The whole IP draws 2.21 mW at tt from both supplies and IBIAS (section 4).
+The ota currents are from an operating point of the gain bench's fixture (benches/fixtures/gain_env.spice) at tt with the outputs at mid-range, on the schematic of commit c048dd7.
+
+Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt) gives 113.9 mV as the smallest margin, on the schematic of commit 05c5734, which had narrower fingers and shorter boostn loads than the present one. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.19 mW at tt from both supplies and IBIAS (section 4).
 
 The core schematic is shown below (xschem/ota.sch, exported by xschem through `make plots`). The two boosters regulate the cascode gates GNP, GNN and GPP, GPN from the cascode sources SNP, SNN and SPP, SPN.
 
@@ -73,42 +75,48 @@ The range crossings (fast devices at 1.62 V and 85 C, slow devices with low pass
 
 ## 4. Electrical characteristics
 
-The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit 213d19e (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
+The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit 3df18d8 (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
 
 | Parameter | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| Settling to 0.05% of a 1.0 Vpp step | ≤ 20 ns | 13.87 ns | 18.32 ns | ss_85 | core extracted |
-| Settling, stretch goal | ≤ 16 ns | 13.87 ns | 18.32 ns (missed) | ss_85 | core extracted |
-| Settling tail, 20 to 100 ns of the hold | ≤ 0.05 % | 0.0019 % | 0.024 % | ss_85 | core extracted |
-| DC open-loop gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 90.50 dB | 83.63 dB | ss_85 | core extracted |
-| DC open-loop gain, stretch goal | ≥ 90 dB | 90.50 dB | 83.63 dB (missed) | ss_85 | core extracted |
-| DC open-loop gain, fast devices at 1.62 V and 85 C (project) | ≥ 80 dB | | 81.10 dB | ff_n40, 1.62 V, 85 C | core extracted |
-| Main loop phase margin, hold network | ≥ 60 deg | 78.81 deg | 76.41 deg | ss_n40 | core extracted |
-| CMFB loop phase margin, lower of track and hold | ≥ 45 deg | 90.01 deg | 89.43 deg | ff_n40 | core extracted |
-| boostp loop phase margin | ≥ 45 deg | 65.49 deg | 64.23 deg | ff_n40 | core extracted |
-| boostn loop phase margin | ≥ 45 deg | 60.68 deg | 59.77 deg | ff_n40 | core extracted |
-| boostp common-mode loop phase margin | ≥ 45 deg | 63.26 deg | 59.49 deg | ff_n40 | core extracted |
-| boostn common-mode loop phase margin | ≥ 45 deg | 83.11 deg | 83.11 deg | tt | core extracted |
-| Input-referred sampled noise at 85 C (estimate from .noise) | ≤ 220 uV | 187.1 uV | 197.4 uV | ff_n40 | core extracted |
-| Power from both supplies and IBIAS at 20 MS/s | ≤ 2.4 mW | 2.21 mW | | tt only | core extracted |
-| Held error against twice the input, offset removed, typical corner | ≤ 0.5 LSB | 0.354 LSB | | tt | core extracted |
-| Held error against twice the input, offset removed | ≤ 1 LSB | 0.354 LSB | 0.740 LSB | ff_n40 | core extracted |
-| Held output common-mode error (project) | ≤ 20 mV | 12.30 mV | 12.68 mV | ff_n40 | core extracted |
-| SINAD, 0.5 V peak output sine at 8.125 MHz, 32 samples (project) | ≥ 62 dB | 78.64 dB | 70.98 dB | ss_n40 | core extracted |
-| Start-up to every held output within 1 LSB | ≤ 2000 ns | 305.6 ns | 355.8 ns | ss_n40 | core extracted |
-| Untrimmed input-referred offset, sigma of 30 mismatch samples | reported | 3.70 mV | | tt | core extracted |
+| Settling to 0.05% of a 1.0 Vpp step | ≤ 20 ns | 13.08 ns | 17.13 ns | ss_85 | core extracted |
+| Settling, stretch goal | ≤ 16 ns | 13.08 ns | 17.13 ns (missed) | ss_85 | core extracted |
+| Settling tail, 20 to 100 ns of the hold | ≤ 0.05 % | 0.0009 % | 0.013 % | ss_85 | core extracted |
+| DC open-loop gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 96.09 dB | 91.39 dB | ss_85 | core extracted |
+| DC open-loop gain, stretch goal | ≥ 90 dB | 96.09 dB | 91.39 dB | ss_85 | core extracted |
+| DC open-loop gain, fast devices at 1.62 V and 85 C (project) | ≥ 80 dB | | 87.56 dB | ff_n40, 1.62 V, 85 C | core extracted |
+| DC open-loop gain, lowest of 16 mismatch samples (project) | ≥ 80 dB | | 87.59 dB | ss_85 | core extracted |
+| Same, fast devices at 1.62 V and 85 C (project) | ≥ 80 dB | | 84.11 dB | ff_n40, 1.62 V, 85 C | core extracted |
+| Main loop phase margin, hold network | ≥ 60 deg | 78.91 deg | 76.46 deg | ss_n40 | core extracted |
+| CMFB loop phase margin, lower of track and hold | ≥ 45 deg | 87.94 deg | 82.67 deg | ss_n40 | core extracted |
+| boostp loop phase margin | ≥ 45 deg | 63.14 deg | 61.52 deg | ff_n40 | core extracted |
+| boostn loop phase margin | ≥ 45 deg | 61.35 deg | 61.35 deg | tt | core extracted |
+| boostp common-mode loop phase margin | ≥ 45 deg | 68.96 deg | 65.41 deg | ff_n40 | core extracted |
+| boostn common-mode loop phase margin | ≥ 45 deg | 83.28 deg | 83.13 deg | ss_85 | core extracted |
+| Input-referred sampled noise at 85 C (estimate from .noise) | ≤ 220 uV | 193.7 uV | 204.0 uV | ff_n40 | core extracted |
+| Power from both supplies and IBIAS at 20 MS/s | ≤ 2.4 mW | 2.19 mW | | tt only | core extracted |
+| Held error against twice the input, offset removed, typical corner | ≤ 0.5 LSB | 0.341 LSB | | tt | core extracted |
+| Held error against twice the input, offset removed | ≤ 1 LSB | 0.341 LSB | 0.781 LSB | ff_n40 | core extracted |
+| Held output common-mode error (project) | ≤ 20 mV | 9.28 mV | 9.45 mV | ss_85 | core extracted |
+| SINAD, 0.5 V peak output sine at 8.125 MHz, 32 samples (project) | ≥ 62 dB | 79.57 dB | 69.94 dB | ss_n40 | core extracted |
+| Start-up to every held output within 1 LSB | ≤ 2000 ns | 355.6 ns | 405.8 ns | ss_n40 | core extracted |
+| Untrimmed input-referred offset, sigma of 30 mismatch samples | reported | 3.35 mV | | tt | core extracted |
 | Self-test reports pass | 1 | 1 | 1 | every corner | core extracted |
 | Clocks from TEST rising to DONE rising | ≤ 32 | 17 | 17 | every corner | core extracted |
 | Self-test passes in every mismatch sample (6 samples) | 1 | 1 | 1 | tt | core extracted |
-| Model and transistors agree on the 0.05% settling time | ≤ 1.5 ns | 0.69 ns | 1.31 ns | ss_n40 | model against core extracted |
+| Model and transistors agree on the 0.05% settling time, full-scale steps | ≤ 1.5 ns | 0.22 ns | 1.05 ns | ss_n40 | model against core extracted |
+| Same, quarter-scale steps (project) | ≤ 1.5 ns | 0.60 ns | 1.12 ns | ss_n40 | model against core extracted |
+| Sequencer in d_cosim with a fixed passing comparator answer gives the passing word | 1 | 1 | | tt | RTL in d_cosim |
 | Comparator decision at 5 mV overdrive (project) | ≤ 2 ns | 0.94 ns | 1.39 ns | ss_n40 | schematic |
 | Comparator decides both signs of 5 mV (project) | 1 | 1 | 1 | every corner | schematic |
 | Comparator VDDA current after its decision (project) | ≤ 2 uA | 0.0022 uA | 0.0054 uA | ss_85 | schematic |
 | Switch on-resistance, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 394 ohm | 1171 ohm | ss_n40 | schematic |
-| Shorter PH1 to PH2 gap (project) | ≥ 0.3 ns | 0.71 ns | 0.52 ns | ff_n40 | schematic |
-| Longer PH1 to PH2 gap (project) | ≤ 1.5 ns | 0.85 ns | 1.42 ns | ss_n40 | schematic |
-| PH1E ahead of PH1 (project) | ≥ 0.3 ns | 0.52 ns | 0.37 ns | ff_n40 | schematic |
-| Clock generator power (project) | ≤ 150 uW | 102.2 uW | 121.6 uW | ff_n40 | schematic |
+| Shorter PH1 to PH2 gap (project) | ≥ 0.3 ns | 0.71 ns | 0.51 ns | ff_n40 | schematic |
+| Longer PH1 to PH2 gap (project) | ≤ 1.5 ns | 0.88 ns | 1.45 ns | ss_n40 | schematic |
+| PH1E ahead of PH1 (project) | ≥ 0.3 ns | 0.51 ns | 0.36 ns | ff_n40 | schematic |
+| With HOLDX high, a rising clock gives CMPCK and no track phase (project) | 1 | 1 | 1 | every corner | schematic |
+| Selector decode of all four SEL codes (project) | 1 | 1 | 1 | every corner | schematic |
+| Clock generator power (project) | ≤ 150 uW | 102.0 uW | 121.5 uW | ff_n40 | schematic |
 | CMFB control level error with the outputs 50 mV high (project) | ±20 mV | -9.29 mV | -9.77 mV | ff_n40 | schematic |
 | Sequencer testbench failures | 0 | 0 | | no corner | RTL around the model, Icarus |
 | Outputs X or Z after reset | 0 | 0 | | no corner | RTL, Icarus |
@@ -132,7 +140,7 @@ The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switche
 
 SEL and HOLDX change only on the falling edge of CLK, inside a hold phase, so a gated phase never glitches. With HOLDX high the next rising edge clocks the comparators instead of starting a track phase, so the hold is extended by a whole period and the comparators see a settled output.
 
-The sequencer's timing was closed by flow/seq_flow.sh in the stock OpenROAD flow on sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, a 5% derate and a 50 ns clock. The kit has no fast view above 1.95 V, so the derate and a 0.1 ns hold margin cover the last 30 mV of the 1.98 V corner. In the whole `.ci/run` on a clean clone of commit 213d19e the flow gave 13.03 ns of setup slack and 0.113 ns of hold slack with no routing violations, for 106 cells after synthesis.
+The sequencer's timing was closed by flow/seq_flow.sh in the stock OpenROAD flow on sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, a 5% derate and a 50 ns clock. The kit has no fast view above 1.95 V, so the derate and a 0.1 ns hold margin cover the last 30 mV of the 1.98 V corner. In the whole `.ci/run` on a clean clone of commit 3df18d8 the flow gave 13.03 ns of setup slack and 0.113 ns of hold slack with no routing violations, for 106 cells after synthesis.
 
 ## 6. Self-test
 
@@ -170,59 +178,65 @@ The sequencer's testbench (tb/seq_tb.sv, row seq_bench) runs it around the stage
 
 The testbench also drops TEST at each of 28 half-clock points of the sequence, and checks that normal mode (SEL = 00, HOLDX = 0) returns within two clocks and that DONE never rises. It asserts RST_N at the same 28 points and checks that the sequence, with TEST still high after the release, runs again and passes.
 
-In the whole `.ci/run` on a clean clone of commit 213d19e the whole circuit on transistors (core extracted) passed its self-test at every corner in 17 clocks, with the positive step held at 249.2 to 250.1 mV. Six mismatch samples at tt all passed, with the positive step at 244.4 to 254.9 mV.
+In the whole `.ci/run` on a clean clone of commit 3df18d8 the whole circuit on transistors (core extracted) passed its self-test at every corner in 17 clocks, with the positive step held at 249.2 to 250.1 mV. Six mismatch samples at tt all passed, with the positive step at 239.3 to 252.7 mV, which leaves at least 114 mV above the +FS/4 threshold.
 
 ## 7. Layout
 
-The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas below are from `signoff run signoff/ota_gb.toml` in the whole `.ci/run` on a clean clone of commit 213d19e.
+The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas and the wiring capacitance below are from `signoff run signoff/ota_gb.toml` in the whole `.ci/run` on a clean clone of commit 3df18d8, and the outline sizes from doc/layout.md.
 
-| Block | Area |
-|---|---|
-| ota | 11154 um² |
-| boostp | 2411 um² |
-| boostn | 3017 um² |
-| core | 16582 um² |
+| Block | Size | Area | Wiring capacitance |
+|---|---|---|---|
+| ota | 68.8 x 134.4 um | 9243 um² | 1236 fF |
+| boostp | 35.2 x 67.8 um | 2383 um² | 230 fF |
+| boostn | 40.4 x 66.8 um | 2697 um² | 402 fF |
+| core | | 14324 um² | |
 
-The same run passed DRC and LVS on all three blocks and held the extracted core's own gain above 80 dB at every corner (83.63 dB worst, ss_85).
+The same run passed DRC and LVS on all three blocks, caught the planted tail-contact fault in LVS, and held the extracted core's own gain above 80 dB at every corner (91.39 dB worst, ss_85). The extracted ota holds 451 transistors (429 fingers and 22 dummies, doc/layout.md).
 
-Each block has its PMOS rows in one n-well inside an n-tap guard ring, above its NMOS rows inside a p-tap guard ring. The matched groups are drawn as follows.
+Each block has its PMOS rows in one n-well inside an n-tap guard ring, above its NMOS rows inside a p-tap guard ring. Every matched group has a dummy at each end. The groups are drawn as follows.
 
 | Block | Devices | Arrangement |
 |---|---|---|
-| ota | input pair | two-dimensional common centroid (ABBA over BAAB), one finger per chunk, dummies at the row ends |
-| ota | folding sources | ABBA over BAAB in two rows, dummies at the row ends |
-| ota | sinks (bias and common-mode control) | ABCD over DCBA in two rows, dummies at the row ends |
-| ota | cascodes | ABBA, dummies at the row ends |
-| boostp, boostn | input pair, tail, sinks, loads | ABBA or AB with dummies at both ends |
+| ota | input pair | two-dimensional common centroid (ABBAABBA over BAABBAAB), one finger per chunk |
+| ota | folding sources | ABBA over BAAB, twice, in four rows of 15 fingers a chunk |
+| ota | sinks (bias and common-mode control) | ABCD over DCBA in two rows |
+| ota | PMOS and NMOS cascodes | ABBA |
+| ota | tail | three chunks of 10, 9 and 10 fingers, mirrored about the centre |
+| boostp, boostn | input pair | ABBA, with a tail chunk on each side |
+| boostp, boostn | folding pair | two rows (ABA over BAB in boostp, ABABA over BABAB in boostn) whose centroids coincide |
+| boostp, boostn | common-mode detector tails | at the ends of the folding rows, crossed between the rows |
+| boostp, boostn | loads, cascodes, common-mode pairs | ABBA, AB or one row mirrored about the group's centre |
 
-The two nets of every differential pair are routed mirrored about the block's centre line. doc/layout.md describes the floorplan and the planted contact fault that LVS catches. The picture below is generated by doc/plots/layout_png.py (`make layout-png`) from the GDS of `make layout`.
+The two nets of every differential pair are routed mirrored about the block's centre line. The folding nodes SPP and SPN carry the most wiring (about 217 fF each in ota, mostly to VDDA and the outputs). doc/layout.md describes the floorplan, the wiring of each node and the planted contact fault. The picture below is generated by doc/plots/layout_png.py (`make layout-png`) from the GDS of `make layout`.
 
 ![Core layout](plots/core_layout.png)
 
 ## 8. Matching
 
-The stage's gain is set by the ratio of Cs to Cf, two 12.1 x 12.1 um MIM capacitors per side. The kit's mismatch model gives each of them a sigma of 0.0047/12.1 um, or 0.039 %, so the ratio error stays well under 1 LSB at full scale. `make gain-spread` ran benches/gain_error.sp on 16 fixed-seed mismatch samples at tt (core extracted, other blocks schematic), holding samples of +0.24 V and -0.24 V and fitting the gain (doc/records/gain_spread.txt). The results are listed below.
+The stage's gain is set by the ratio of Cs to Cf, two 12.1 x 12.1 um MIM capacitors per side. The kit's mismatch model gives each of them a sigma of 0.0047/12.1 um, or 0.039 %, so the ratio error stays well under 1 LSB at full scale. `make gain-spread` ran benches/gain_error.sp on 16 fixed-seed mismatch samples at tt, holding samples of +0.24 V and -0.24 V and fitting the gain (doc/records/gain_spread.txt, rerun at commit c048dd7 with the core extracted and the other blocks as schematics). The results are listed below.
 
 | Figure | Samples | Range | Sigma |
 |---|---|---|---|
-| held gain | 16 | 1.9976 to 1.9993 | 0.00039 |
-| gain error at full scale | 16 | -0.60 to -0.17 LSB | 0.10 LSB |
-| held zero, at the output | 16 | -5.5 to 11.7 mV | 5.4 mV |
+| held gain | 16 | 1.9979 to 1.9990 | 0.00029 |
+| gain error at full scale | 16 | -0.53 to -0.24 LSB | 0.075 LSB |
+| held zero, at the output | 16 | -10.8 to 13.4 mV | 6.3 mV |
 
-The gain error sits around -0.4 LSB in every sample. That part is systematic (the loop's finite gain and the parasitics at the summing nodes) and is the same in every stage of the converter. The held zero is the untrimmed offset, which the converter's digital correction removes. The offset row of section 4 gives its sigma over 30 samples.
+The gain error sits around -0.36 LSB (the mean of the 16 samples). That part is systematic (the loop's finite gain and the parasitics at the summing nodes) and is the same in every stage of the converter. The held zero is the untrimmed offset, which the converter's digital correction removes. The offset row of section 4 gives its sigma over 30 samples, referred to the input.
+
+The open-loop gain holds under mismatch too. Two project rows of section 4 run the gain bench's two edge levels on 16 mismatch samples each, and the lowest sample gave 87.59 dB at ss_85 and 84.11 dB with fast devices at 1.62 V and 85 C, against 80 dB (whole `.ci/run` of commit 3df18d8, core extracted). doc/failures/core-headroom.md describes the resizing that raised both from under 75 dB.
 
 ## 9. Held error for a near-Nyquist sine
 
-The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit 213d19e, the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
+The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit 3df18d8 (core extracted), the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
 
 | Corner | SINAD | Largest held error | Sampling lag that gives that error |
 |---|---|---|---|
-| tt | 78.6 dB | 14.2 LSB | 0.55 ns |
-| ss_n40 | 71.0 dB | 28.8 LSB | 1.10 ns |
-| ss_85 | 76.3 dB | 24.4 LSB | 0.93 ns |
-| ff_n40 | 74.8 dB | 8.4 LSB | 0.32 ns |
+| tt | 79.6 dB | 14.0 LSB | 0.54 ns |
+| ss_n40 | 69.9 dB | 27.7 LSB | 1.06 ns |
+| ss_85 | 80.3 dB | 23.6 LSB | 0.90 ns |
+| ff_n40 | 75.1 dB | 8.3 LSB | 0.32 ns |
 
-The held error is almost all a fixed lag of the track network (the time constant of the source resistance, the input gate and the 0.6 pF it charges), computed here as error / (2π · 8.125 MHz · 0.5 V). A fixed lag shifts the sampling instant and adds no distortion, so the SINAD, which is what a converter sees, stays above 70 dB at every corner.
+The held error is almost all a fixed lag of the track network (the time constant of the source resistance, the input gate and the 0.6 pF it charges), computed here as error / (2π · 8.125 MHz · 0.5 V). A fixed lag shifts the sampling instant and adds no distortion, so the SINAD, which is what a converter sees, is 69.9 dB or more at every corner, against the row's 62 dB.
 
 ## 10. Model
 
@@ -248,55 +262,64 @@ Every parameter is measured at the corner by the model bench (model/model_bench.
 | noise | noise bench at the corner's own temperature |
 | hold delay | CLK fall to the 50% rise of PH2 in the settle run |
 
-The fitted share k runs from 0.16 at ss_85 to 0.71 at ff_n40 and τs from 1.1 to 2.7 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V) within 1.5 ns of the transistors at every corner, as listed below from `signoff sim signoff/keen-hold.toml model --corner CORNER` runs of commit 14e5fa2 (build/run/model_CORNER, OTA core extracted, other blocks as schematics).
+The fitted share k runs from 0.17 at ss_85 to 0.86 at ff_n40 and τs from 1.0 to 2.6 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V, row model_agree) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V, row model_agree_quarter) within 1.5 ns of the transistors at every corner. The figures below are from the model bench in the whole `.ci/run` on a clean clone of commit 3df18d8 (build/signoff/keen-hold/spec/model/CORNER/command.log, core extracted, other blocks as schematics). Each settling time is the later of the two steps, and each agreement is the larger difference of the two steps taken one by one.
 
 | Corner | Full scale, model | Full scale, transistors | agree_ns | Quarter scale, model | Quarter scale, transistors | agree_quarter_ns | Slew rate | k | τs |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.27 ns | 13.87 ns | 0.60 ns | 10.67 ns | 10.31 ns | 0.46 ns | 0.121 V/ns | 0.26 | 1.83 ns |
-| ss_n40 | 14.67 ns | 15.99 ns | 1.32 ns | 11.83 ns | 10.66 ns | 1.43 ns | 0.104 V/ns | 0.42 | 2.05 ns |
-| ss_85 | 17.89 ns | 18.32 ns | 0.43 ns | 14.09 ns | 13.24 ns | 0.86 ns | 0.093 V/ns | 0.16 | 2.75 ns |
-| ff_n40 | 9.55 ns | 10.12 ns | 0.57 ns | 7.94 ns | 7.64 ns | 0.40 ns | 0.158 V/ns | 0.71 | 1.11 ns |
+| tt | 12.86 ns | 13.08 ns | 0.22 ns | 10.38 ns | 9.84 ns | 0.60 ns | 0.124 V/ns | 0.29 | 1.74 ns |
+| ss_n40 | 14.08 ns | 15.13 ns | 1.05 ns | 11.33 ns | 10.39 ns | 1.12 ns | 0.112 V/ns | 0.43 | 1.99 ns |
+| ss_85 | 17.11 ns | 17.13 ns | 0.02 ns | 13.48 ns | 12.55 ns | 0.99 ns | 0.099 V/ns | 0.17 | 2.63 ns |
+| ff_n40 | 9.40 ns | 9.73 ns | 0.33 ns | 7.86 ns | 7.29 ns | 0.63 ns | 0.154 V/ns | 0.86 | 1.04 ns |
 
 The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched, so it settles full-scale steps early. It settles quarter-scale steps late, which suggests that the transistors' slow part is a smaller share of a small step, while the model's share is one constant. Its gain is one constant too, so it shows no gain nonlinearity.
 
-The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures. The committed records were made before the slow component was fitted, with the share chosen by the earlier method (attempt 3 of doc/failures/model-settling.md), and have not been rerun.
+The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures. The records were rerun at commit c048dd7, whose circuit is that of 3df18d8, and the model bench gave exactly the parameters of the whole run at both corners.
 
 | Figure | tt | ss_85 |
 |---|---|---|
-| SNDR, kT/C noise and offset on | 60.4 dB | 59.9 dB |
-| SFDR | 84.8 dB | 84.4 dB |
-| noise floor per bin | -93.5 dBFS | -93.0 dBFS |
-| ramp, largest deviation from the end-point line, noise off | 0.00001 LSB | 0.0015 LSB |
-| ramp, same with noise on | 1.53 LSB | 1.61 LSB |
+| SNDR, kT/C noise and offset on | 60.1 dB | 59.6 dB |
+| SFDR | 84.6 dB | 84.1 dB |
+| noise floor per bin | -93.2 dBFS | -92.7 dBFS |
+| ramp, largest deviation from the end-point line, noise off | 0.00001 LSB | 0.0007 LSB |
+| ramp, same with noise on | 1.57 LSB | 1.67 LSB |
 
-The SNDR is set by the noise, about 170 uV referred to the input, which is within the noise row's 220 uV. The spectrum at tt is shown in section 11.
+The SNDR is set by the noise draw, 176 uV at tt and 187 uV at ss_85 referred to the input, from the noise bench at each corner's own temperature. The spectrum at tt is shown in section 11.
 
 ## 11. Curves
 
-The curves below are generated by doc/plots/plots.py (`make plots`, outside CI) from the simulation runs that it starts, and each names its run in its footer. The OTA core is extracted (capacitance only) in every run except the noise split, which needs the schematic's device names.
+The curves below are generated by doc/plots/plots.py (`make plots`, outside CI) from the simulation runs that it starts, and each names its run in its footer. The committed pictures come from `make plots` at commit c048dd7, whose circuit is that of 3df18d8. The OTA core is extracted (capacitance only) in every run except the noise split, which needs the schematic's device names.
 
-Settling after full-scale steps at ss_85, the slowest corner, is shown first. The error falls through the 0.05% band (0.5 mV) at 18.3 ns and keeps falling without a tail.
+Settling after full-scale steps at ss_85, the slowest corner, is shown first. The error of both steps falls through the 0.05% band (0.5 mV) at 17.1 ns and keeps falling without a tail.
 
 ![Settling at ss_85](plots/settle_ss_85.png)
 
-The main loop's gain and phase at tt in the hold network cross over at 83 MHz with 78.8 degrees of margin.
+The main loop's gain and phase at tt in the hold network cross over at 88 MHz with 78.9 degrees of margin.
 
 ![Main loop gain and phase](plots/loop_gain_tt.png)
 
-The DC open-loop gain across the output range is lowest at the edges of the range, where the cascodes lose headroom. Fast devices at 1.62 V and 85 C are the worst case at 81.1 dB.
+The DC open-loop gain across the output range is lowest at the edges of the range, where the output stacks have the least headroom. Fast devices at 1.62 V and 85 C are the worst case at 87.6 dB, against 91.4 dB at ss_85 and 96.1 dB at tt. The common mode moves the edge figures by about 1 dB.
 
 ![Gain across the output range](plots/gain_levels.png)
 
-The noise split at tt and 85 C (schematic) shows the input pair, the top-plate switches and the folding sources as the largest contributors. The 100 ohm source resistors of the bench are included, as they are in the noise row.
+The noise split at tt and 85 C (schematic, 193 uV in total) gives 48% of the noise power to the ota's own devices. Each device of the input pair and the folding sources takes 6.2 to 6.4%, each sink 4.6 to 5.7%, and the top-plate switches 11% a side. The 100 ohm source resistors of the bench (3% each) are included, as they are in the noise row.
 
 ![Noise contributions](plots/noise_parts_tt_85.png)
 
-The model's output spectrum at tt (`make model-spectrum`, 4096 samples, kT/C noise and offset on) shows the noise floor, with no spur within 84 dB of the signal.
+The model's output spectrum at tt (`make model-spectrum`, 4096 samples, kT/C noise and offset on) shows the noise floor at -93 dBFS per bin, with no spur within 84 dB of the signal.
 
 ![Model spectrum](plots/model_spectrum.png)
 
 ## 12. Open items
 
-Two stretch goals of the specification are missed and stay open. Settling at ss_85 takes 18.32 ns against the stretch goal of 16 ns (the row itself is 20 ns), and the DC gain at ss_85 is 83.63 dB against the stretch goal of 90 dB (the row is 80 dB). Both are printed as missed in every run and gate nothing.
+One stretch goal of the specification is missed and stays open. Settling at ss_85 takes 17.13 ns against the stretch goal of 16 ns (the row itself is 20 ns), in the whole `.ci/run` on a clean clone of commit 3df18d8 with the core extracted. The row is printed as missed in every run, gates nothing and is listed in signoff/pending. The other stretch goal, a DC gain of 90 dB, is now met, with 91.39 dB at ss_85.
 
 Only the OTA core is drawn. Every other block (bias, cmfb, the switches, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 10). The self-test's limits are given in section 6.
+
+The later work below is planned and not built. Each item is listed in signoff/pending.
+
+| Item | Content |
+|---|---|
+| bootstrapped input switch | bootsw in place of tgsw_input, with its on-resistance, stress and start-up rows and a raised SINAD row |
+| sub-converter | the 1.5-bit decisions on new outputs DH and DL every cycle, with code, threshold-spread, kick and timing rows |
+| power-down | input PD, with its current and wake-up rows |
+| rest of the stage drawn | layouts of bootsw, tgsw, tgsw_level, cmfb, bias, cmp and the capacitor array |
