@@ -127,7 +127,7 @@ The committed record (`make size-ota BUDGET=240 WORKERS=4`) is from the present 
 
 ## 6. Model and sequencer
 
-model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow settling component, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches. The slow component's share of the step (slow_share) and time constant (slow_ns) are fitted by least squares to the slew bench's waveform. The bench writes the parameter file into its run folder, runs the model and the transistors on the full-scale steps of benches/settle.sp and the quarter-scale steps of benches/settle_quarter.sp, which the fit never sees, and prints the settling times with agree_ns (row model_agree) and agree_quarter_ns (row model_agree_quarter). doc/failures/model-settling.md describes the fit and gives its figures at each corner. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault.
+model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow settling component, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches. The slow component's share of the step (slow_share) and time constant (slow_ns) are fitted by least squares to the slew bench's waveform. The bench writes the parameter file into its run folder, runs the model and the transistors on the full-scale steps of benches/settle.sp and the quarter-scale steps of benches/settle_quarter.sp, which the fit never sees, and prints the settling times with agree_ns (row model_agree) and agree_quarter_ns (row model_agree_quarter). doc/failures/model-settling.md describes the fit and gives its figures at each corner. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault. The patched tree misses model_agree_quarter at tt (1.95 ns), so `make model-fault` ends with an error status once its record is written. doc/datasheet.md (section 10) and the review table (R8) give the figures of these records, rerun at commit c048dd7.
 
 The sequencer's testbench (tb/seq_tb.sv, `make seq-bench`) runs rtl/seq.sv around the model with a good stage and with faulty ones (gain 0.5, output stuck at the common mode, 0.25 V output offset), drops TEST and asserts RST_N at every half clock of the sequence, and prints failures. tb/seq_reset_tb.sv (`make seq-reset`) counts outputs that are X or Z after reset. flow/seq_flow.sh (`make seq-flow`) takes the sequencer through the stock OpenROAD flow on sky130hd with a 50 ns clock, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a 5% derate, into build/flow, and prints the routing violations and the worst setup and hold slack. All three are command benches of signoff/keen-hold.toml.
 
