@@ -98,6 +98,25 @@ def test_read_parts_keeps_device_totals(tmp_path):
     assert sorted(parts) == ["ota/M1", "rinp"]
 
 
+def test_kit_resistor_parts_add_in_power(tmp_path):
+    body = "r.xbias.xr1.x0.rbody"
+    head = "r.xbias.xr1.x0.rhead"
+    path = noise_table(tmp_path / "parts.txt", {
+        "onoise." + body: np.full_like(FREQUENCY, 3e-9),
+        "onoise." + head: np.full_like(FREQUENCY, 4e-9),
+        "onoise." + NMOS: np.full_like(FREQUENCY, 1e-9)})
+    _, parts = curves.read_parts(path)
+    assert sorted(parts) == ["bias/R1", "ota/M1"]
+    assert np.allclose(parts["bias/R1"], 5e-9)
+
+
+def test_device_twice_still_fails(tmp_path):
+    flat = np.full_like(FREQUENCY, 1e-9)
+    path = noise_table(tmp_path / "parts.txt", {"onoise." + NMOS: flat, "onoise_" + NMOS: flat})
+    with pytest.raises(CurveError, match="appears twice"):
+        curves.read_parts(path)
+
+
 @pytest.mark.parametrize("order", [(1e-9, 3e-9), (3e-9, 1e-9)])
 def test_shares_largest_first_and_hold_referred(order):
     # the hold run's output is twice the input, so its power counts a quarter

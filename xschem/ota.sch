@@ -49,9 +49,9 @@ T {lvt cascode: vdsat 0.14 V, boostn load} 270 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -40 0 0 {name=M8 L=0.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt cascode: vdsat 0.14 V, gate near 1 V} 270 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 80 0 0 {name=M10 L=1 W=42 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fixed sink: 14 replica fingers, vdsat 0.2 V} 270 45 0 0 0.2 0.2 {}
+T {fixed sink: 14 fingers} 270 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 80 0 0 {name=M12 L=1 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CMC sink: 12 replica fingers} 480 45 0 0 0.2 0.2 {}
+T {CMC sink: 12 fingers} 480 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -260 0 1 {name=M4 L=0.5 W=480 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {folding source: 400 uA, 1.35x tail, vdsat 0.14 V} 1010 -295 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -160 0 1 {name=M7 L=0.5 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -59,15 +59,15 @@ T {lvt cascode: vdsat 0.14 V, boostn load} 1010 -195 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -40 0 1 {name=M9 L=0.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt cascode: vdsat 0.14 V, gate near 1 V} 1010 -75 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 80 0 1 {name=M11 L=1 W=42 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fixed sink: 14 replica fingers, vdsat 0.2 V} 1010 45 0 1 0.2 0.2 {}
+T {fixed sink: 14 fingers} 1010 45 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 830 80 0 1 {name=M13 L=1 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CMC sink: 12 replica fingers} 800 45 0 1 0.2 0.2 {}
+T {CMC sink: 12 fingers} 800 45 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 -120 0 0 {name=M2 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input: 145 uA at gm/Id 18} 500 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 810 -120 0 1 {name=M1 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input: 145 uA at gm/Id 18} 780 -155 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M3 L=0.5 W=116 nf=29 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail: 290 uA, replica fingers} 650 -35 0 0 0.2 0.2 {}
+T {tail: 295 uA, replica fingers} 650 -35 0 0 0.2 0.2 {}
 N 260 -320 640 -320 {lab=VDDA}
 N 640 -320 1020 -320 {lab=VDDA}
 C {lab_pin.sym} 640 -320 0 1 {name=l1001 sig_type=std_logic lab=VDDA}

@@ -32,7 +32,7 @@ The blocks are listed below.
 
 The ota currents are from an operating point of the gain bench's fixture (benches/fixtures/gain_env.spice) at tt with the outputs at mid-range, on the schematic of commit c048dd7.
 
-Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt) gives 113.9 mV as the smallest margin, on the schematic of commit 05c5734, which had narrower fingers and shorter boostn loads than the present one. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.19 mW at tt from both supplies and IBIAS (section 4).
+Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt, `make size-ota` on the schematic of commit c048dd7) gives 111.4 mV as the smallest margin, at ss_85. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.19 mW at tt from both supplies and IBIAS (section 4).
 
 The core schematic is shown below (xschem/ota.sch, exported by xschem through `make plots`). The two boosters regulate the cascode gates GNP, GNN and GPP, GPN from the cascode sources SNP, SNN and SPP, SPN.
 
