@@ -24,7 +24,7 @@ SYSTEM_PYTHON := /usr/bin/python3
 PACKAGES      := python3-numpy python3-pytest
 export PATH   := $(CURDIR)/build/bin:$(PATH)
 
-LEAVES   := ota boostp boostn cmfb bias tgsw tgsw_input tgsw_level cmp clkgen
+LEAVES   := ota boostp boostn cmfb bias tgsw bootsw tgsw_level cmp clkgen
 SIM      := $(LEAVES:%=build/xschem/%.spice)
 LVS      := $(LEAVES:%=build/lvs/%.spice)
 
@@ -35,7 +35,7 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all setup packages netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png plots test unit \
+.PHONY: all setup packages netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png plots plot-% test unit \
         signoff main tgsw-sweep gain-spread size-ota crossings model-spectrum model-ramp model-fault clean
 
 all: setup netlists fixtures seq layout
@@ -123,6 +123,10 @@ XVFB           := xvfb-run -a -s "-screen 0 1600x1000x24"
 plots: all layout-png build/plots/ota_schematic.png $(MODEL_SPECTRUM)
 	$(PLOT_PYTHON) doc/plots/plots.py --out doc/plots --schematic build/plots/ota_schematic.png \
 		--model-spectrum $(MODEL_SPECTRUM)
+
+# One curve and its runs alone, for example make plot-bootsw
+plot-%: all
+	$(PLOT_PYTHON) doc/plots/plots.py --out doc/plots --only $*
 
 build/model/spectrum_%.txt:
 	$(MAKE) model-spectrum

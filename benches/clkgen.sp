@@ -48,11 +48,13 @@ xs2d mid mid ph2 ph2b vdda 0 tgsw
 xs1ea mid mid ph1e ph1eb vdda 0 tgsw
 xs1eb mid mid ph1e ph1eb vdda 0 tgsw
 
-* four bottom-plate gates on each sampling phase
-xsia mid mid ph1i ph1ib vdda 0 tgsw_input
-xsib mid mid ph1i ph1ib vdda 0 tgsw_input
-xsic mid mid ph1i ph1ib vdda 0 tgsw_input
-xsid mid mid ph1i ph1ib vdda 0 tgsw_input
+.include ../spice/bootck.spice
+
+* the signal phase drives the bootstrapped switches' clock driver, the others
+* four bottom-plate gates each
+xbck vddd vdda 0 ph1i bck bckb bootck
+xbsa mid mid mid bck bckb vdda 0 bootsw
+xbsb mid mid mid bck bckb vdda 0 bootsw
 xsza mid mid ph1z ph1zb vdda 0 tgsw_level
 xszb mid mid ph1z ph1zb vdda 0 tgsw_level
 xszc mid mid ph1z ph1zb vdda 0 tgsw_level
@@ -72,6 +74,7 @@ xcc1 cmpcka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 xcc2 cmpcka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 
 .save v(clk) v(holdx) v(ph1) v(ph1b) v(ph1e) v(ph2) v(ph2b) v(cmpck) v(cmpcka) i(vddd)
+.save v(xbsa.gate)
 .save v(ph1i) v(ph1ib) v(ph1z) v(ph1zb) v(ph1p) v(ph1pb) v(ph1m) v(ph1mb)
 
 .tran 50p 500n
@@ -79,8 +82,7 @@ xcc2 cmpcka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 * ------------------------------------------------------------------------------
 * Gaps and lead, third period, SEL = 00
 * ------------------------------------------------------------------------------
-* The track side of each gap is the later (or earlier) of PH1, PH1I and the
-* heavily loaded PH1IB.
+* The track side of each gap is the later (or earlier) of PH1, PH1I and PH1IB.
 .meas tran ph1e_fall when v(ph1e)='vddd/2'  fall=1 td=120n
 .meas tran ph1_fall  when v(ph1)='vddd/2'   fall=1 td=120n
 .meas tran ph1i_fall when v(ph1i)='vddd/2'  fall=1 td=120n
@@ -94,7 +96,12 @@ xcc2 cmpcka 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 .meas tran gap_rise_ns param='(min(ph1_rise, min(ph1i_rise, ph1ib_dn)) - ph2_fall) * 1e9'
 .meas tran gap_ns      param='min(gap_fall_ns, gap_rise_ns)'
 .meas tran gap_max_ns  param='max(gap_fall_ns, gap_rise_ns)'
-.meas tran lead_ns     param='(min(ph1_fall, ph1i_fall) - ph1e_fall) * 1e9'
+
+* The bootstrapped switch is off once its gate is within a threshold of the
+* input; PH2 must not connect the bottom plates to VCM before that.
+.meas tran boot_off  when v(xbsa.gate)=1.35 fall=1 td=120n
+.meas tran boot_lead_ns param='(ph2_rise - boot_off) * 1e9'
+.meas tran lead_ns      param='(min(ph1_fall, boot_off) - ph1e_fall) * 1e9'
 
 * ------------------------------------------------------------------------------
 * Skipped track phase

@@ -20,13 +20,11 @@ vlevel a 0 0.85
 xdut   a b ck ckb vdda 0 tgsw
 iprobe b 0 10u
 
-* input and reference-level bottom-plate gates, across the input range only
-xin    a bin ck ckb vdda 0 tgsw_input
-iprin  bin 0 10u
+* reference-level bottom-plate gate
 xlev   a blev ck ckb vdda 0 tgsw_level
 iprlev blev 0 10u
 
-.save v(a) v(b) v(bin) v(blev)
+.save v(a) v(b) v(blev)
 
 .control
 dc vlevel 0.6 1.1 0.05
@@ -46,21 +44,10 @@ let ron_max = vecmax(ron)
 print ron_0p60 ron_0p65 ron_0p70 ron_0p75 ron_0p80 ron_0p85
 print ron_0p90 ron_0p95 ron_1p00 ron_1p05 ron_1p10 ron_max
 
-* Input gate from 0.725 to 0.975 V. The two halves of a differential input
-* sit symmetrically about 0.85 V, so the sum of a symmetric pair sets the
-* distortion; its spread is printed as ron_in_flat.
+* reference-level gate across the input range
 dc vlevel 0.725 0.975 0.025
-let rin = (v(a) - v(bin)) / 10u
-let ron_in_max = vecmax(rin)
-let pairs = vector(6)
-let k = 0
-while k lt 6
-  let pairs[k] = rin[5 + k] + rin[5 - k]
-  let k = k + 1
-end
-let ron_in_flat = vecmax(pairs) - vecmin(pairs)
 let ron_level_max = vecmax((v(a) - v(blev)) / 10u)
-print ron_in_max ron_in_flat ron_level_max
+print ron_level_max
 .endc
 
 .end

@@ -10,8 +10,8 @@ out=build/crossings
 record=doc/records/crossings.txt
 
 # The supply splits only bear on decks that take the digital supply.
-all_benches="tgsw_ron clkgen cmp cmfb_dc gain loop boostloop cmloop noise function"
-split_benches="tgsw_ron clkgen cmp cmfb_dc cmloop noise function"
+all_benches="tgsw_ron bootsw_ron bootsw_stress clkgen cmp cmfb_dc gain loop boostloop cmloop noise function"
+split_benches="tgsw_ron bootsw_ron bootsw_stress clkgen cmp cmfb_dc cmloop noise function"
 cases="ff_lv_hot ff_hv_hot ss_rc_low ff_rc_high vdda_high vdda_low"
 
 declare -A about=(

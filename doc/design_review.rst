@@ -271,7 +271,7 @@ unless marked extracted (ota, boostp and boostn from their layouts).
        0.23 % that the 1 LSB estimate assumed, so the spread is a tenth of
        it. The samples sit around -0.4 LSB, which is the loop's finite gain
        and the summing nodes' parasitics.
-     - doc/records/gain_spread.txt; datasheet section 8.
+     - doc/records/gain_spread.txt; datasheet section 9.
 
 4. Review of the later work
 ===========================

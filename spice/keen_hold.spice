@@ -4,6 +4,7 @@
 
 .include ota_gb.spice
 .include seq_io.spice
+.include bootck.spice
 
 .subckt keen_hold VDDA VSSA VDDD VSSD INP INN OUTP OUTN VCM VQP VQN IBIAS
 +                 CLK TEST RST_N SOUT DONE PASS
@@ -51,13 +52,13 @@ xdqn    VQN VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 * ------------------------------------------------------------------------------
 
 * Each source has its own bottom-plate gates, driven by PH1 and its select, so
-* the signal passes a single switch. The input gates are sized for a flat
-* on-resistance at ss_n40, and the reference-level gates are small to keep
-* their load off the hold network.
-xinsp   INP  csbp ph1i ph1ib VDDA VSSA tgsw_input
-xinfp   INP  cfbp ph1i ph1ib VDDA VSSA tgsw_input
-xinsn   INN  csbn ph1i ph1ib VDDA VSSA tgsw_input
-xinfn   INN  cfbn ph1i ph1ib VDDA VSSA tgsw_input
+* the signal passes a single switch. The signal takes a bootstrapped switch
+* per side, whose gate sits one supply above the input, and the reference
+* levels take small transmission gates to keep their load off the hold
+* network.
+xbck    VDDD VDDA VSSA ph1i bck bckb bootck
+xbsp    INP  csbp cfbp bck bckb VDDA VSSA bootsw
+xbsn    INN  csbn cfbn bck bckb VDDA VSSA bootsw
 
 * zero level
 xzrsp   VCM  csbp ph1z ph1zb VDDA VSSA tgsw_level
@@ -120,6 +121,8 @@ croutsn sumn VSSA 5f
 croutp  OUTP VSSA 10f
 croutn  OUTN VSSA 10f
 croutcm cmc  VSSA 10f
+croutck bck  VSSA 5f
+croutkb bckb VSSA 5f
 
 * ------------------------------------------------------------------------------
 * Test comparators

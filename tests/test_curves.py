@@ -39,6 +39,16 @@ def gain_log(path, levels):
     return path
 
 
+def ron_log(path, count=11):
+    lines = ["bootsw_ron tt: header line"]
+    for index in range(count):
+        level = 0.6 + 0.05 * index
+        lines.append(f"level {level:g} ron_s {90 + index:g} ron_f {120 - index:g}")
+    lines.append("ron_mean = 100")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # ------------------------------------------------------------------------------
 # Gain points
 # ------------------------------------------------------------------------------
@@ -58,16 +68,48 @@ def test_gain_point_missing_fails(tmp_path):
         curves.gain_points(gain_log(tmp_path / "run.log", LEVELS[:4]))
 
 
-def test_gain_point_garbled_fails(tmp_path):
-    path = gain_log(tmp_path / "run.log", LEVELS)
-    path.write_text(path.read_text().replace("gain_db 87.3", "gain_db nan"))
+@pytest.mark.parametrize("kind", ["gain", "ron"])
+def test_garbled_point_fails(tmp_path, kind):
+    if kind == "gain":
+        path, reader, old, new = gain_log(tmp_path / "run.log", LEVELS), curves.gain_points, "gain_db 87.3", "gain_db nan"
+    else:
+        path, reader, old, new = ron_log(tmp_path / "run.log"), curves.ron_points, "ron_s 95", "ron_s -95"
+    path.write_text(path.read_text().replace(old, new))
     with pytest.raises(CurveError):
-        curves.gain_points(path)
+        reader(path)
 
 
 def test_gain_log_missing_fails(tmp_path):
     with pytest.raises(CurveError):
         curves.gain_points(tmp_path / "none.log")
+
+
+# ------------------------------------------------------------------------------
+# On-resistance points
+# ------------------------------------------------------------------------------
+
+def test_ron_points_keep_both_switches_apart(tmp_path):
+    points = curves.ron_points(ron_log(tmp_path / "run.log"))
+    assert len(points) == 11
+    assert points[0] == (0.6, 90.0, 120.0)
+    assert points[10] == pytest.approx((1.1, 100.0, 110.0))
+
+
+def test_ron_point_missing_fails(tmp_path):
+    with pytest.raises(CurveError):
+        curves.ron_points(ron_log(tmp_path / "run.log", 10))
+
+
+def test_ron_levels_out_of_order_fail(tmp_path):
+    path = ron_log(tmp_path / "run.log")
+    path.write_text(path.read_text().replace("level 0.65 ", "level 0.55 "))
+    with pytest.raises(CurveError):
+        curves.ron_points(path)
+
+
+def test_ron_log_missing_fails(tmp_path):
+    with pytest.raises(CurveError):
+        curves.ron_points(tmp_path / "none.log")
 
 
 # ------------------------------------------------------------------------------

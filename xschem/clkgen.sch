@@ -67,7 +67,7 @@ C {lab_pin.sym} 1900 430 0 1 {name=l21 sig_type=std_logic lab=PH1B}
 C {sky130_stdcells/nor2b_1.sym} 900 650 0 0 {name=xoff1 VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 840 630 0 0 {name=l22 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 840 670 0 0 {name=l23 sig_type=std_logic lab=samp_off}
-C {sky130_stdcells/clkdlybuf4s15_1.sym} 1140 650 0 0 {name=xdly3 VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 1140 650 0 0 {name=xdly3 VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/and2_4.sym} 1380 650 0 0 {name=xreq2 VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1320 630 0 0 {name=l24 sig_type=std_logic lab=track_b}
 C {sky130_stdcells/clkinv_4.sym} 1620 650 0 0 {name=xp2a VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
@@ -94,13 +94,13 @@ C {lab_pin.sym} 960 1230 0 0 {name=l37 sig_type=std_logic lab=PH1ZB}
 C {lab_pin.sym} 960 1270 0 0 {name=l38 sig_type=std_logic lab=PH1PB}
 C {lab_pin.sym} 960 1310 0 0 {name=l39 sig_type=std_logic lab=PH1MB}
 C {lab_pin.sym} 1080 1250 0 1 {name=l40 sig_type=std_logic lab=samp_off}
-C {sky130_stdcells/nand2_4.sym} 240 1100 0 0 {name=xgi VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 180 1080 0 0 {name=l41 sig_type=std_logic lab=ph1_on}
-C {sky130_stdcells/clkinv_8.sym} 480 1100 0 0 {name=xti VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 240 1100 0 0 {name=xgi VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 180 1080 0 0 {name=l41 sig_type=std_logic lab=ph1_early}
+C {sky130_stdcells/clkinv_1.sym} 480 1100 0 0 {name=xti VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 520 1100 0 1 {name=l42 sig_type=std_logic lab=PH1I}
-C {sky130_stdcells/clkinv_4.sym} 480 1230 0 0 {name=xbi VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_1.sym} 480 1230 0 0 {name=xbi VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 440 1230 0 0 {name=l43 sig_type=std_logic lab=ph1i_n}
-C {sky130_stdcells/clkinv_16.sym} 720 1230 0 0 {name=xci VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_1.sym} 720 1230 0 0 {name=xci VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 1230 0 1 {name=l44 sig_type=std_logic lab=PH1IB}
 C {sky130_stdcells/nand2_1.sym} 240 1400 0 0 {name=xgz VGND=VSSD VNB=VSSD VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 180 1380 0 0 {name=l45 sig_type=std_logic lab=ph1_on}
@@ -355,9 +355,12 @@ T {non-overlap gap} 1080 710 0 0 0.2 0.2 {}
 T {eight switch gates} 1800 710 0 0 0.2 0.2 {}
 T {phase 2: waits for phase 1 off} 820 540 0 0 0.25 0.25 {}
 T {eight switch gates} 1800 840 0 0 0.2 0.2 {}
-T {one sampling phase} -60 1160 0 0 0.2 0.2 {}
+T {signal phase, timed by PH1E} -60 1160 0 0 0.2 0.2 {}
+T {The signal phase falls with PH1E. The bootstrapped switch opens 0.6 to 1.3 ns
+after its phase, through the level shift into VDDA and its own turn-off,
+and must be off before PH2 rises, while the top plates are already open.} -60 1300 0 0 0.2 0.2 {}
 T {selector decode, SEL[1:0], and sampling phases} -80 990 0 0 0.25 0.25 {}
-T {four input gates} 660 1290 0 0 0.2 0.2 {}
+T {bootstrapped switch driver} 660 1290 0 0 0.2 0.2 {}
 T {one sampling phase} -60 1460 0 0 0.2 0.2 {}
 T {four small zero-level gates} 660 1590 0 0 0.2 0.2 {}
 T {one sampling phase} -60 1760 0 0 0.2 0.2 {}
@@ -367,5 +370,4 @@ T {four small negative-step gates} 660 2190 0 0 0.2 0.2 {}
 T {every sampling gate off} 900 1000 0 0 0.2 0.2 {}
 T {The complements rise last, and PH1B rises a stage before PH1 falls,
 so PH1 and these four stand for every switch of the track phase.} 900 1060 0 0 0.2 0.2 {}
-T {0.52 mm of PMOS gate on PH1IB} 900 1120 0 0 0.2 0.2 {}
 T {wire loads} 0 2430 0 0 0.3 0.3 {}

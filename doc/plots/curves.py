@@ -8,6 +8,8 @@ import numpy as np
 
 GAIN_LINE     = re.compile(r"^cm (\S+) level (\S+) gain_db (\S+)$")
 GAIN_POINTS   = 15
+RON_LINE      = re.compile(r"^level (\S+) ron_s (\S+) ron_f (\S+)$")
+RON_POINTS    = 11
 PART          = re.compile(r"^onoise[._](.+)$")
 SOURCE_SUFFIX = re.compile(r"(\.msky130_fd_pr__[a-z0-9_]+\..+|_thermal|_1overf)$")
 KIT_RESISTOR  = re.compile(r"\.x0\.r(?:body|head|tail)$")
@@ -30,11 +32,11 @@ def read_text(path):
 # Gain across the output range
 # ------------------------------------------------------------------------------
 
-def gain_points(path):
-    """(common mode, differential level, gain in dB) of each operating point in a gain run's log."""
+def logged_points(path, pattern, count, what):
+    """The numbers of every log line that matches pattern, which must occur count times."""
     points = []
     for line in read_text(path).splitlines():
-        match = GAIN_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         try:
@@ -44,8 +46,27 @@ def gain_points(path):
         if not all(np.isfinite(point)):
             raise CurveError(f"{path}: not finite: {line.strip()}")
         points.append(point)
-    if len(points) != GAIN_POINTS:
-        raise CurveError(f"{path}: {len(points)} gain points, {GAIN_POINTS} expected")
+    if len(points) != count:
+        raise CurveError(f"{path}: {len(points)} {what}, {count} expected")
+    return points
+
+
+def gain_points(path):
+    """(common mode, differential level, gain in dB) of each operating point in a gain run's log."""
+    return logged_points(path, GAIN_LINE, GAIN_POINTS, "gain points")
+
+
+# ------------------------------------------------------------------------------
+# On-resistance of the bootstrapped switch
+# ------------------------------------------------------------------------------
+
+def ron_points(path):
+    """(input level, Ron of the Cs switch, Ron of the Cf switch) of each level in a bootsw_ron run's log."""
+    points = logged_points(path, RON_LINE, RON_POINTS, "levels")
+    if any(min(point[1:]) <= 0 for point in points):
+        raise CurveError(f"{path}: a resistance is not positive")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise CurveError(f"{path}: levels not rising")
     return points
 
 

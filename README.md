@@ -95,6 +95,23 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 
 ota, boostp and boostn are also drawn, by the Magic scripts in layout/ (doc/layout.md). `make layout` writes their GDS to build/layout, and every bench simulates them from their extracted layouts.
 
+The map below gives, for each block, its schematic, its layout script, the benches that exercise it, the rows of signoff/keen-hold.toml (and core_gain of signoff/ota_gb.toml) that judge it, and its notes in doc/failures/. The whole-circuit benches run every block, so a block lists only those whose rows it sets.
+
+| Block | Schematic | Layout | Benches | Rows | Failure notes |
+|---|---|---|---|---|---|
+| ota | xschem/ota.sch | layout/ota.tcl | gain, gain_edge, loop, noise, settle, offset | gain, gain_90, gain_ff_low_supply_hot, gain_mismatch, gain_ff_low_supply_hot_mismatch, core_gain, pm, settle, settle_16, settle_tail, noise, offset | core-headroom.md, ota-hold-noise.md, output-common-mode-extracted.md, core-layout-latch-up.md, gain-bench-device-probes.md, gain-bench-mismatch-offset.md |
+| boostp | xschem/boostp.sch | layout/boostp.tcl | boostloop, gain | boostp_pm, boostp_cm_pm, gain | boostp-cm-loop-margin.md |
+| boostn | xschem/boostn.sch | layout/boostn.tcl | boostloop, gain, function | boostn_pm, boostn_cm_pm, gain, function_cm | boostn-loop-margin.md, booster-cm-balance.md |
+| bias | xschem/bias.sch | not drawn | gain, noise, power | gain, noise, power | bias-folding-source-headroom.md, bias-sink-replica.md |
+| cmfb | xschem/cmfb.sch | not drawn | cmfb_dc, cmloop, function | cmfb_track, cm_pm, function_cm | selftest-comparator-common-mode.md |
+| tgsw | xschem/tgsw.sch | not drawn | tgsw_ron, settle | tgsw_ron, settle | |
+| bootsw | xschem/bootsw.sch, replaces tgsw_input | not drawn | bootsw, sine | bootsw_ron, bootsw_stress, sinad, startup | input-path-distortion.md |
+| tgsw_level | xschem/tgsw_level.sch | not drawn | tgsw_ron, selftest | selftest_pass, selftest_mismatch | |
+| cmp | xschem/cmp.sch | not drawn | cmp, selftest | cmp_decision, cmp_sign, cmp_eval_current, selftest_pass, selftest_mismatch | comparator-clock-domain.md |
+| clkgen | xschem/clkgen.sch | not drawn | clkgen | clkgen_gap, clkgen_gap_max, clkgen_lead, clkgen_skip, clkgen_select, clkgen_power | clkgen-rising-gap.md |
+| keen_hold | spice/keen_hold.spice | not drawn | settle, function, power, startup, offset, sine, selftest, model | function_tt, function, power, startup, selftest_pass, selftest_clocks, model_agree, model_agree_quarter | model-settling.md |
+| seq | rtl/seq.sv | flow/seq_flow.sh, routed alone | seq_bench, seq_reset, seq_flow, seq_cosim, selftest | seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_alone, selftest_pass, selftest_clocks | |
+
 ## 4. Benches
 
 Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the switch on-resistance at ss_n40 in doc/records/. The sine bench samples a coherent full-scale sine at 8.125 MHz and reports SINAD. `make crossings`, which CI does not run, runs each block's shortest bench once at the range crossings of crossings/crossings.toml and records the figures and misses in doc/records/crossings.txt.
@@ -127,7 +144,7 @@ The committed record (`make size-ota BUDGET=240 WORKERS=4`) is from the present 
 
 ## 6. Model and sequencer
 
-model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow settling component, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches. The slow component's share of the step (slow_share) and time constant (slow_ns) are fitted by least squares to the slew bench's waveform. The bench writes the parameter file into its run folder, runs the model and the transistors on the full-scale steps of benches/settle.sp and the quarter-scale steps of benches/settle_quarter.sp, which the fit never sees, and prints the settling times with agree_ns (row model_agree) and agree_quarter_ns (row model_agree_quarter). doc/failures/model-settling.md describes the fit and gives its figures at each corner. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault. The patched tree misses model_agree_quarter at tt (1.95 ns), so `make model-fault` ends with an error status once its record is written. doc/datasheet.md (section 10) and the review table (R8) give the figures of these records, rerun at commit c048dd7.
+model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow settling component, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches. The slow component's share of the step (slow_share) and time constant (slow_ns) are fitted by least squares to the slew bench's waveform. The bench writes the parameter file into its run folder, runs the model and the transistors on the full-scale steps of benches/settle.sp and the quarter-scale steps of benches/settle_quarter.sp, which the fit never sees, and prints the settling times with agree_ns (row model_agree) and agree_quarter_ns (row model_agree_quarter). doc/failures/model-settling.md describes the fit and gives its figures at each corner. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault. The patched tree misses model_agree_quarter at tt (1.95 ns), so `make model-fault` ends with an error status once its record is written. doc/datasheet.md (section 11) and the review table (R8) give the figures of these records, rerun at commit c048dd7.
 
 The sequencer's testbench (tb/seq_tb.sv, `make seq-bench`) runs rtl/seq.sv around the model with a good stage and with faulty ones (gain 0.5, output stuck at the common mode, 0.25 V output offset), drops TEST and asserts RST_N at every half clock of the sequence, and prints failures. tb/seq_reset_tb.sv (`make seq-reset`) counts outputs that are X or Z after reset. flow/seq_flow.sh (`make seq-flow`) takes the sequencer through the stock OpenROAD flow on sky130hd with a 50 ns clock, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a 5% derate, into build/flow, and prints the routing violations and the worst setup and hold slack. All three are command benches of signoff/keen-hold.toml.
 

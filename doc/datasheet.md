@@ -32,7 +32,7 @@ The blocks are listed below.
 
 The ota currents are from an operating point of the gain bench's fixture (benches/fixtures/gain_env.spice) at tt with the outputs at mid-range, on the schematic of commit c048dd7.
 
-Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt, `make size-ota` on the schematic of commit c048dd7) gives 111.4 mV as the smallest margin, at ss_85. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.19 mW at tt from both supplies and IBIAS (section 4).
+Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt, `make size-ota` on the schematic of commit c048dd7) gives 111.4 mV as the smallest margin, at ss_85. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.19 mW at tt from both supplies and IBIAS (section 5).
 
 The core schematic is shown below (xschem/ota.sch, exported by xschem through `make plots`). The two boosters regulate the cascode gates GNP, GNN and GPP, GPN from the cascode sources SNP, SNN and SPP, SPN.
 
@@ -60,9 +60,110 @@ The IP has the ports below. Full scale (FS) is the differential output range of 
 
 VCM, VQP and VQN are expected from a resistor ladder of about 1 kohm source impedance. The IP decouples each with a 30 x 30 um MIM capacitor of its own.
 
-## 3. Operating conditions
+## 3. Integration
 
-Every figure of section 4 is given at the corners below. Noise is taken at 85 C at every corner.
+The IP is the subcircuit keen_hold of spice/keen_hold.spice. Its pins are listed below in the order of the `.subckt` line, which every instance must follow, and their levels are those of section 2.
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDDA | supply | analog supply |
+| VSSA | ground | analog ground |
+| VDDD | supply | digital supply |
+| VSSD | ground | digital ground |
+| INP | input | signal, positive half |
+| INN | input | signal, negative half |
+| OUTP | output | held output, positive half |
+| OUTN | output | held output, negative half |
+| VCM | input | common-mode tap of the ladder |
+| VQP | input | upper quarter-scale tap |
+| VQN | input | lower quarter-scale tap |
+| IBIAS | input | 20 uA bias current, sunk by the IP |
+| CLK | input | sampling clock, high is track |
+| TEST | input | self-test request |
+| RST_N | input | sequencer reset, active low |
+| SOUT | output | self-test result word |
+| DONE | output | self-test finished |
+| PASS | output | self-test passed |
+
+spice/keen_hold.spice includes the other levels in spice/ (ota_gb.spice and seq_io.spice) by relative path, so the folder must be kept whole. The leaves are not in spice/. `make netlists` writes each leaf of the Makefile's LEAVES from its schematic to build/xschem, with xschem's `.subckt` and `.ends` lines commented out and a closing `.end`. signoff reads these files as they are, but a plain deck must uncomment those two lines and drop the `.end`, as `make fixtures` does for bias. In the project's own runs ota, boostp and boostn come from their layouts instead. signoff extracts build/layout/NAME.gds (`make layout`) with Magic, capacitance only, and writes every leaf that a run simulates (the extracted core, the schematic leaves and the standard cells they use) to cells.spice in the run's folder, for example build/signoff/keen-hold/spec/power/tt/cells.spice. That file is the simplest complete set of leaves for a plain deck.
+
+The table below lists what a deck needs besides the instance, as signoff supplies it and as a plain ngspice run must.
+
+| Item | signoff | Plain ngspice |
+|---|---|---|
+| IP levels | `.include` of spice/keen_hold.spice in the deck | the same |
+| leaves | cells.spice in the run's folder | a run's cells.spice, or the files of build/xschem edited as above, with the core as a schematic |
+| kit models | the model files of the corner, written at the head of the run's run.sp | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` at tt, and the files of the run's run.sp at the other corners |
+| standard cells | in cells.spice | `.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
+| `vddd` | `.param vddd` from the corner | `.param vddd`, equal to the VDDD supply |
+| sequencer | build/seq/seq.vvp, linked into the run's folder | build/seq/seq.vvp, named by a lower-case path |
+| start-up file | .spiceinit with `set num_threads=1` and `set ngbehavior=hsa` | the same lines |
+
+The slow and fast corners of section 4 pair the ss or ff devices with the high or low resistors and capacitors. No section of the kit's library does that, so a plain run at those corners copies the model files from a run.sp of signoff. The bridges of spice/seq_io.spice take their threshold (half of `vddd`) and their high level from the parameter `vddd`, so it must match the VDDD supply. clkgen, the comparator clock's level shifter and the sequencer's output buffers are sky130_fd_sc_hd cells. The sequencer itself is build/seq/seq.vvp, compiled by Icarus (`make seq`) and run by d_cosim through Icarus's code model ivlng (ivlng.so beside ngspice's XSPICE code models). The model line names the file as `$ROOT/build/seq/seq.vvp`, and signoff sets that path to a link in the run's folder. Plain ngspice neither expands `$ROOT` nor keeps upper case on that line, so a plain deck needs a copy of spice/seq_io.spice whose line names the file by a lower-case path.
+
+The views of each block are listed below. ota, boostp and boostn are drawn and every bench simulates them from their extracted layouts. bias, cmfb, tgsw, tgsw_input, tgsw_level, cmp, clkgen, the capacitor array and the assembly of the stage are not drawn yet and are simulated as schematics with estimated wire loads. The only model is model/hold_model.sv, a real-number model of the whole stage (section 11).
+
+| Block | Schematic | Extracted netlist | Layout | Model |
+|---|---|---|---|---|
+| ota | xschem/ota.sch | Magic, capacitance only | layout/ota.tcl | |
+| boostp | xschem/boostp.sch | Magic, capacitance only | layout/boostp.tcl | |
+| boostn | xschem/boostn.sch | Magic, capacitance only | layout/boostn.tcl | |
+| bias | xschem/bias.sch | none | not drawn | |
+| cmfb | xschem/cmfb.sch | none | not drawn | |
+| tgsw | xschem/tgsw.sch | none | not drawn | |
+| tgsw_input | xschem/tgsw_input.sch | none | not drawn, bootsw takes its place (section 13) | |
+| tgsw_level | xschem/tgsw_level.sch | none | not drawn | |
+| cmp | xschem/cmp.sch | none | not drawn | |
+| clkgen | xschem/clkgen.sch | none | not drawn | |
+| capacitor array | spice/keen_hold.spice (Cs, Cf, noise and tap capacitors) | none | not drawn | |
+| keen_hold | spice/keen_hold.spice, spice/ota_gb.spice | none | not drawn | model/hold_model.sv |
+| seq | rtl/seq.sv | none | routed alone by flow/seq_flow.sh for its timing rows | rtl/seq.sv in Icarus |
+
+The supply currents below are averages over the second microsecond of benches/power.sp, at 20 MS/s with a full-scale sine at 1.17 MHz and TEST low. The bench feeds IBIAS from VDDA through a zero-volt source (vibias), so the VDDA column is that supply's current less the bias current, and the IBIAS column is the current measured in that source. The pin column is the average IBIAS pin voltage, which the bias source must be able to reach. The figures come from `signoff sim signoff/keen-hold.toml power --corner CORNER` on the circuit of commit 23aca91 with the present benches/power.sp, schematic netlists with ota, boostp and boostn extracted. They are figures of the present input gates (tgsw_input) and will be renewed with the bootstrapped switch.
+
+| Corner | VDDA, without IBIAS | VDDD | IBIAS | IBIAS pin | Power |
+|---|---|---|---|---|---|
+| tt | 1139.7 uA | 57.5 uA | 20.0 uA | 0.670 V | 2.19 mW |
+| ss_n40 | 1076.7 uA | 46.6 uA | 20.0 uA | 0.722 V | 1.85 mW |
+| ss_85 | 1119.6 uA | 53.1 uA | 20.0 uA | 0.659 V | 1.93 mW |
+| ff_n40 | 1162.2 uA | 61.7 uA | 20.0 uA | 0.690 V | 2.46 mW |
+
+The IBIAS pin is the gate and drain of a diode-connected NMOS (W/L = 16/1 um) to VSSA, so the 20 uA must be sourced into the pin at 0.66 to 0.72 V. A source from VDDA keeps about 0.9 V across it at 1.62 V. The power row is set at tt only, and the ff_n40 figure is given for the supply design.
+
+The benches drive the IP from the sources below, and the loads listed are those that the IP presents to them. In track each signal input charges the bottom plates of Cs and Cf of its half, 0.6 pF, through two input gates, which sets the lag of section 10. In hold the input sees only the open gates.
+
+| Pin | Source in the benches | Load of the IP |
+|---|---|---|
+| INP, INN | 100 ohm each | 0.6 pF sampled in track |
+| VCM | 1 kohm from 0.85 V (Thevenin equivalent of the ladder) | 1.8 pF MIM decoupling, both Cs bottom plates in every hold, the CMFB refresh capacitors in track, 1.2 pF in the zero test step |
+| VQP, VQN | 1 kohm from VCM ± 62.5 mV | 1.8 pF MIM decoupling each, 0.6 pF each in the positive and negative test steps |
+| CLK | 100 ohm, 0.3 ns edges | three sky130_fd_sc_hd gate inputs and the sequencer |
+| TEST | 100 ohm in the self-test bench | the sequencer |
+| RST_N | ideal, 0.3 ns edge | the sequencer |
+| IBIAS | ideal 20 uA from VDDA | diode-connected NMOS |
+
+The outputs drive the bench loads below.
+
+| Output | Load in the benches |
+|---|---|
+| OUTP, OUTN | next stage, 0.5 pF MIM (15.66 x 15.66 um) each to ground |
+| SOUT, DONE, PASS | 20 fF each, driven by sky130_fd_sc_hd__buf_2 |
+
+TEST and RST_N are timed against CLK as below. Clocks are counted from the first rising CLK edge that samples TEST high (clock 1). SEL and HOLDX change on falling edges (section 6).
+
+| Event | Timing |
+|---|---|
+| TEST rises | at any time, sampled on the rising edge of clock 1 and passed through a second flip-flop on the falling edge that follows |
+| Test samples | tracked at clocks 3, 5 and 7 (zero, positive, negative), each held one period longer, so the held outputs are test levels until normal tracking returns at clock 9 |
+| SOUT | bit n from the rising edge of clock 9 + n to the next rising edge, read on the falling edge between |
+| DONE, PASS | valid from the rising edge of clock 17 for as long as TEST stays high |
+| TEST falls | once the word and PASS have been read. DONE and PASS clear at the second rising edge after TEST falls, and normal mode returns within two clocks |
+| RST_N falls | clears the sequencer at once, without the clock (normal mode, SOUT, DONE and PASS low) |
+| RST_N rises | not synchronised, so it is released between CLK edges (15.3 ns after a rising edge in every bench). With TEST high the sequence then starts again |
+
+## 4. Operating conditions
+
+Every figure of section 5 is given at the corners below. Noise is taken at 85 C at every corner.
 
 | Corner | Process | VDDA, VDDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -73,7 +174,7 @@ Every figure of section 4 is given at the corners below. Noise is taken at 85 C 
 
 The range crossings (fast devices at 1.62 V and 85 C, slow devices with low passives, the supplies 0.36 V apart both ways) were run once per block outside CI with `make crossings` (doc/records/crossings.txt).
 
-## 4. Electrical characteristics
+## 5. Electrical characteristics
 
 The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit 3df18d8 (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
 
@@ -124,9 +225,9 @@ The table below gives every row of the specification and the project's own rows 
 | Worst setup slack, 50 ns clock, 5% derate | ≥ 0 ns | 13.03 ns | | slow view | stock OpenROAD flow |
 | Worst hold slack, 5% derate | ≥ 0 ns | 0.113 ns | | fast view | stock OpenROAD flow |
 
-The range crossings of section 3 met every row they ran (doc/records/crossings.txt, schematic netlists).
+The range crossings of section 4 met every row they ran (doc/records/crossings.txt, schematic netlists).
 
-## 5. Clock phases and timing
+## 6. Clock phases and timing
 
 The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switches. Settling is timed from there.
 
@@ -142,7 +243,7 @@ SEL and HOLDX change only on the falling edge of CLK, inside a hold phase, so a 
 
 The sequencer's timing was closed by flow/seq_flow.sh in the stock OpenROAD flow on sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, a 5% derate and a 50 ns clock. The kit has no fast view above 1.95 V, so the derate and a 0.1 ns hold margin cover the last 30 mV of the 1.98 V corner. In the whole `.ci/run` on a clean clone of commit 3df18d8 the flow gave 13.03 ns of setup slack and 0.113 ns of hold slack with no routing violations, for 106 cells after synthesis.
 
-## 6. Self-test
+## 7. Self-test
 
 Raising TEST starts the self-test. TEST passes two flip-flops, and the sequencer then applies three levels through the selector, two clocks each, and reads both comparators one clock after each extended hold.
 
@@ -163,7 +264,7 @@ The result word is listed below.
 | 5, 6 | negative step: cmp_hi, cmp_lo |
 | 7 | pass |
 
-The self-test detects a held gain below about 1 (the positive step then stays under the +FS/4 threshold), an output offset beyond ±FS/4, a stuck or missing output, and a dead comparator or clock. It cannot detect a gain error that leaves the gain above about 1, a settling or noise failure that stays within a quarter of full scale, or distortion. Those are production limits of the method and are covered only by the characterisation of section 4.
+The self-test detects a held gain below about 1 (the positive step then stays under the +FS/4 threshold), an output offset beyond ±FS/4, a stuck or missing output, and a dead comparator or clock. It cannot detect a gain error that leaves the gain above about 1, a settling or noise failure that stays within a quarter of full scale, or distortion. Those are production limits of the method and are covered only by the characterisation of section 5.
 
 DONE and PASS clear one clock after the sequencer sees TEST low, so the result must be read while TEST is still high. If RST_N is released while TEST is high, the sequence starts again from the zero step.
 
@@ -180,7 +281,7 @@ The testbench also drops TEST at each of 28 half-clock points of the sequence, a
 
 In the whole `.ci/run` on a clean clone of commit 3df18d8 the whole circuit on transistors (core extracted) passed its self-test at every corner in 17 clocks, with the positive step held at 249.2 to 250.1 mV. Six mismatch samples at tt all passed, with the positive step at 239.3 to 252.7 mV, which leaves at least 114 mV above the +FS/4 threshold.
 
-## 7. Layout
+## 8. Layout
 
 The gain-boosted core (ota, boostp and boostn) is drawn by a short Magic script per block (layout/) and simulated from its extracted layout, capacitance only, in every bench. Every other block is a schematic with estimated wire loads. The areas and the wiring capacitance below are from `signoff run signoff/ota_gb.toml` in the whole `.ci/run` on a clean clone of commit 3df18d8, and the outline sizes from doc/layout.md.
 
@@ -211,7 +312,7 @@ The two nets of every differential pair are routed mirrored about the block's ce
 
 ![Core layout](plots/core_layout.png)
 
-## 8. Matching
+## 9. Matching
 
 The stage's gain is set by the ratio of Cs to Cf, two 12.1 x 12.1 um MIM capacitors per side. The kit's mismatch model gives each of them a sigma of 0.0047/12.1 um, or 0.039 %, so the ratio error stays well under 1 LSB at full scale. `make gain-spread` ran benches/gain_error.sp on 16 fixed-seed mismatch samples at tt, holding samples of +0.24 V and -0.24 V and fitting the gain (doc/records/gain_spread.txt, rerun at commit c048dd7 with the core extracted and the other blocks as schematics). The results are listed below.
 
@@ -221,11 +322,11 @@ The stage's gain is set by the ratio of Cs to Cf, two 12.1 x 12.1 um MIM capacit
 | gain error at full scale | 16 | -0.53 to -0.24 LSB | 0.075 LSB |
 | held zero, at the output | 16 | -10.8 to 13.4 mV | 6.3 mV |
 
-The gain error sits around -0.36 LSB (the mean of the 16 samples). That part is systematic (the loop's finite gain and the parasitics at the summing nodes) and is the same in every stage of the converter. The held zero is the untrimmed offset, which the converter's digital correction removes. The offset row of section 4 gives its sigma over 30 samples, referred to the input.
+The gain error sits around -0.36 LSB (the mean of the 16 samples). That part is systematic (the loop's finite gain and the parasitics at the summing nodes) and is the same in every stage of the converter. The held zero is the untrimmed offset, which the converter's digital correction removes. The offset row of section 5 gives its sigma over 30 samples, referred to the input.
 
-The open-loop gain holds under mismatch too. Two project rows of section 4 run the gain bench's two edge levels on 16 mismatch samples each, and the lowest sample gave 87.59 dB at ss_85 and 84.11 dB with fast devices at 1.62 V and 85 C, against 80 dB (whole `.ci/run` of commit 3df18d8, core extracted). doc/failures/core-headroom.md describes the resizing that raised both from under 75 dB.
+The open-loop gain holds under mismatch too. Two project rows of section 5 run the gain bench's two edge levels on 16 mismatch samples each, and the lowest sample gave 87.59 dB at ss_85 and 84.11 dB with fast devices at 1.62 V and 85 C, against 80 dB (whole `.ci/run` of commit 3df18d8, core extracted). doc/failures/core-headroom.md describes the resizing that raised both from under 75 dB.
 
-## 9. Held error for a near-Nyquist sine
+## 10. Held error for a near-Nyquist sine
 
 The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit 3df18d8 (core extracted), the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
 
@@ -238,7 +339,7 @@ The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32
 
 The held error is almost all a fixed lag of the track network (the time constant of the source resistance, the input gate and the 0.6 pF it charges), computed here as error / (2π · 8.125 MHz · 0.5 V). A fixed lag shifts the sampling instant and adds no distortion, so the SINAD, which is what a converter sees, is 69.9 dB or more at every corner, against the row's 62 dB.
 
-## 10. Model
+## 11. Model
 
 model/hold_model.sv is a timed real-number model of the stage for system simulation in Icarus. It samples the selected input at the fall of CLK, starts the hold after the clock generator's delay, and settles the held value as a two-pole loop whose rate is limited to the slew rate. A slow settling component, a share of the step with a time constant of its own, delays the last part of the settling, and the static gain, the offset and a kT/C noise draw per sample set the final value. The equations are as follows.
 
@@ -283,9 +384,9 @@ The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make
 | ramp, largest deviation from the end-point line, noise off | 0.00001 LSB | 0.0007 LSB |
 | ramp, same with noise on | 1.57 LSB | 1.67 LSB |
 
-The SNDR is set by the noise draw, 176 uV at tt and 187 uV at ss_85 referred to the input, from the noise bench at each corner's own temperature. The spectrum at tt is shown in section 11.
+The SNDR is set by the noise draw, 176 uV at tt and 187 uV at ss_85 referred to the input, from the noise bench at each corner's own temperature. The spectrum at tt is shown in section 12.
 
-## 11. Curves
+## 12. Curves
 
 The curves below are generated by doc/plots/plots.py (`make plots`, outside CI) from the simulation runs that it starts, and each names its run in its footer. The committed pictures come from `make plots` at commit c048dd7, whose circuit is that of 3df18d8. The OTA core is extracted (capacitance only) in every run except the noise split, which needs the schematic's device names.
 
@@ -309,11 +410,11 @@ The model's output spectrum at tt (`make model-spectrum`, 4096 samples, kT/C noi
 
 ![Model spectrum](plots/model_spectrum.png)
 
-## 12. Open items
+## 13. Open items
 
 One stretch goal of the specification is missed and stays open. Settling at ss_85 takes 17.13 ns against the stretch goal of 16 ns (the row itself is 20 ns), in the whole `.ci/run` on a clean clone of commit 3df18d8 with the core extracted. The row is printed as missed in every run, gates nothing and is listed in signoff/pending. The other stretch goal, a DC gain of 90 dB, is now met, with 91.39 dB at ss_85.
 
-Only the OTA core is drawn. Every other block (bias, cmfb, the switches, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 10). The self-test's limits are given in section 6.
+Only the OTA core is drawn. Every other block (bias, cmfb, the switches, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 11). The self-test's limits are given in section 7.
 
 The later work below is planned and not built. Each item is listed in signoff/pending.
 
