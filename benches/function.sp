@@ -44,6 +44,8 @@ rinn    inns inn 100
 * Held samples, taken 0.5 ns before each track phase
 * ------------------------------------------------------------------------------
 
+.option klu
+
 .control
 tran 0.5n 1156n
 let lsb = 1/1024

@@ -21,6 +21,8 @@ rinn    inns inn 100
 
 .save v(outp) v(outn)
 
+.option klu
+
 .control
 tran 0.5n 305n
 let vout = v(outp) - v(outn)

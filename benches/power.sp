@@ -21,6 +21,8 @@ rinn    inns inn 100
 
 .save v(vdda) v(vddd) i(vdda) i(vddd) i(vibias) v(ibias)
 
+.option klu
+
 .control
 tran 0.5n 2u
 * IBIAS is drawn from vdda, so it is inside i(vdda)

@@ -21,6 +21,8 @@ rinn    inns inn 100
 
 .save v(clk) v(test) v(xdut.holdx) v(sout) v(done) v(pass) v(outp) v(outn) v(vddd)
 
+.option klu
+
 .control
 tran 0.5n 1000n
 let supply = v(vddd)

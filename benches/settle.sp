@@ -37,6 +37,8 @@ rinn    inns inn 100
 .save v(outp) v(outn) v(vddd) v(xdut.xstage.ph2) v(xdut.xota.gnp) v(xdut.xota.gnn)
 + v(xdut.xota.gpp) v(xdut.xota.gpn)
 
+.option klu
+
 .control
 tran 0.25n 960n
 let vout = v(outp) - v(outn)

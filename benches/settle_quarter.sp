@@ -34,6 +34,8 @@ rinn    inns inn 100
 
 .save v(outp) v(outn) v(vddd) v(xdut.xstage.ph2)
 
+.option klu
+
 .control
 tran 0.25n 347n
 let vout = v(outp) - v(outn)

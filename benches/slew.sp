@@ -16,14 +16,17 @@ iinjn   sumn 0 pulse(0 1.5m 5n 10p 10p 40p 1)
 
 .save v(outp) v(outn)
 
-* The 1 GH fixtures stall a transient at its first step, and 10 kH still
-* stalled one slow operating point. At 100 H they stay open over the run,
-* where 1 H let the summing nodes drift 0.2 mV. The run is long enough for a
-* step that slews at a quarter of the usual rate.
+* The 1 GH fixtures, the bootstrap capacitors' among them, stall a transient
+* at its first step, and 10 kH still stalled one slow operating point. At
+* 100 H they stay open over the run, where 1 H let the summing nodes drift
+* 0.2 mV. The run is long enough for a step that slews at a quarter of the
+* usual rate.
 .control
 alter lfixp = 100
 alter lfixn = 100
 alter lfixc = 100
+alter lbtp = 100
+alter lbtn = 100
 tran 10p 60n
 let vout = v(outp) - v(outn)
 set wr_singlescale

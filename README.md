@@ -1,12 +1,12 @@
 # keen-hold
 
-keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130 at 1.8 V and 20 MS/s. It samples a differential input onto 0.3 pF capacitors and holds twice that value on a 0.5 pF load, with each output at 0.85 V ± 0.25 V. The amplifier is a fully differential folded cascode with NMOS inputs whose four cascodes are regulated by two boosters, one with PMOS and one with NMOS inputs. A switched-capacitor loop sets the output common mode. A production self-test applies zero and plus and minus a quarter of full scale, compares the held output with ±FS/4 and shifts out a result word.
+keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130 at 1.8 V and 20 MS/s. It samples a differential input through bootstrapped switches onto 0.3 pF capacitors and holds twice that value on a 0.5 pF load, with each output at 0.85 V ± 0.25 V. The amplifier is a fully differential folded cascode with NMOS inputs whose four cascodes are regulated by two boosters, one with PMOS and one with NMOS inputs. A switched-capacitor loop sets the output common mode. A production self-test applies zero and plus and minus a quarter of full scale, compares the held output with ±FS/4 and shifts out a result word.
 
 ```
- INP,INN ─┐  own gates    ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
- VCM ─────┤  per source,  │               │                      │
- VQP,VQN ─┤  PH1 AND  ────┘               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
-          └──select          PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
+ INP,INN ── bootsw ─┐       ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
+ VCM ─────┐          ├───────┘               │                      │
+ VQP,VQN ─┴ gates ───┘ (PH1 AND select)      ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
+                             PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
                                                     boostn      ├─ CMFB (PH1 refresh)
  IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ output reset (PH2 low)
  CLK ──── clkgen ── PH1 PH1E PH2, sampling phases (+ complements), CMPCK (shifted to VDDA)
@@ -85,12 +85,13 @@ Each leaf is an xschem schematic, netlisted once with its estimated wire loads f
 | bias | xschem/bias.sch | cascode bias, VCMI and VBCM from the 20 µA bench current; VCN and VCP through resistor level shifts that keep the sinks and folding sources 100 mV out of triode |
 | cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback |
 | tgsw | xschem/tgsw.sch | lvt transmission gate with half-size dummies |
-| tgsw_input | xschem/tgsw_input.sch | wide-PMOS lvt bottom-plate gate of the signal input, flat on-resistance at ss_n40 |
+| bootsw | xschem/bootsw.sch | bootstrapped NMOS bottom-plate switches of one signal half, gate one supply above the input |
 | tgsw_level | xschem/tgsw_level.sch | bottom-plate gate of the VCM and quarter-scale taps |
 | cmp | xschem/cmp.sch | differential-difference StrongARM comparator with set-reset latch |
-| clkgen | xschem/clkgen.sch | non-overlapping phases, early PH1E, gated comparator clock, one sampling phase per source from PH1 and SEL (sky130_fd_sc_hd cells) |
+| clkgen | xschem/clkgen.sch | non-overlapping phases, early PH1E, gated comparator clock, one sampling phase per source from PH1 (the signal's from PH1E) and SEL (sky130_fd_sc_hd cells) |
+| bootck | spice/bootck.spice | the signal's sampling phase shifted into VDDA as non-overlapping CK and CKB for both bootsw (sky130_fd_sc_hd cells) |
 | ota_gb | spice/ota_gb.spice | the OTA with both boosters and the route loads between them |
-| keen_hold | spice/keen_hold.spice | the whole IP: the stage around the amplifier (sampling gates, Cs and Cf, a 0.45 pF MIM noise capacitor across the outputs, CMFB, comparators), ota_gb and the sequencer |
+| keen_hold | spice/keen_hold.spice | the whole IP: the stage around the amplifier (sampling switches, Cs and Cf, a 0.45 pF MIM noise capacitor across the outputs, CMFB, comparators), ota_gb and the sequencer |
 | seq | rtl/seq.sv | self-test sequencer, co-simulated in ngspice through d_cosim (spice/seq_io.spice) |
 
 ota, boostp and boostn are also drawn, by the Magic scripts in layout/ (doc/layout.md). `make layout` writes their GDS to build/layout, and every bench simulates them from their extracted layouts.
@@ -105,16 +106,16 @@ The map below gives, for each block, its schematic, its layout script, the bench
 | bias | xschem/bias.sch | not drawn | gain, noise, power | gain, noise, power | bias-folding-source-headroom.md, bias-sink-replica.md |
 | cmfb | xschem/cmfb.sch | not drawn | cmfb_dc, cmloop, function | cmfb_track, cm_pm, function_cm | selftest-comparator-common-mode.md |
 | tgsw | xschem/tgsw.sch | not drawn | tgsw_ron, settle | tgsw_ron, settle | |
-| bootsw | xschem/bootsw.sch, replaces tgsw_input | not drawn | bootsw, sine | bootsw_ron, bootsw_stress, sinad, startup | input-path-distortion.md |
+| bootsw, bootck | xschem/bootsw.sch, spice/bootck.spice | not drawn | bootsw_ron, bootsw_stress, clkgen, sine, startup, power | bootsw_ron, bootsw_cb, bootsw_stress, bootsw_gate_body, bootsw_well, clkgen_boot, sinad, startup, power | bootsw-sequencing.md, input-path-distortion.md |
 | tgsw_level | xschem/tgsw_level.sch | not drawn | tgsw_ron, selftest | selftest_pass, selftest_mismatch | |
 | cmp | xschem/cmp.sch | not drawn | cmp, selftest | cmp_decision, cmp_sign, cmp_eval_current, selftest_pass, selftest_mismatch | comparator-clock-domain.md |
-| clkgen | xschem/clkgen.sch | not drawn | clkgen | clkgen_gap, clkgen_gap_max, clkgen_lead, clkgen_skip, clkgen_select, clkgen_power | clkgen-rising-gap.md |
+| clkgen | xschem/clkgen.sch | not drawn | clkgen | clkgen_gap, clkgen_gap_max, clkgen_lead, clkgen_boot, clkgen_skip, clkgen_select, clkgen_power | clkgen-rising-gap.md, bootsw-sequencing.md |
 | keen_hold | spice/keen_hold.spice | not drawn | settle, function, power, startup, offset, sine, selftest, model | function_tt, function, power, startup, selftest_pass, selftest_clocks, model_agree, model_agree_quarter | model-settling.md |
 | seq | rtl/seq.sv | flow/seq_flow.sh, routed alone | seq_bench, seq_reset, seq_flow, seq_cosim, selftest | seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_alone, selftest_pass, selftest_clocks | |
 
 ## 4. Benches
 
-Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the switch on-resistance at ss_n40 in doc/records/. The sine bench samples a coherent full-scale sine at 8.125 MHz and reports SINAD. `make crossings`, which CI does not run, runs each block's shortest bench once at the range crossings of crossings/crossings.toml and records the figures and misses in doc/records/crossings.txt.
+Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the transmission gates' on-resistance at ss_n40 in doc/records/. The bootstrapped switches have two benches of their own. bootsw_ron steps the input from 0.6 to 1.1 V and prints the on-resistance's largest departure from its mean and the bootstrap capacitor's ratio to the boosted gate's capacitance, and bootsw_stress runs a full-scale sine and prints the largest voltage across any two terminals of any of their devices above VDDA. The sine bench samples a coherent full-scale sine at 8.125 MHz and reports SINAD. `make crossings`, which CI does not run, runs each block's shortest bench once at the range crossings of crossings/crossings.toml and records the figures and misses in doc/records/crossings.txt.
 
 ## 5. Sizing
 

@@ -4,13 +4,13 @@ keen-hold is a gain-of-two, fully differential sample-and-hold for the front of 
 
 ## 1. Description
 
-The stage is a flip-around circuit with bottom-plate sampling. While CLK is high (track, PH1) the sampling and feedback capacitors of each half take the selected input on their bottom plates, with their top plates at VCMI and the amplifier outputs shorted. The top-plate switch opens first (PH1E). While CLK is low (hold, PH2) the feedback capacitor closes the loop around the amplifier and the sampling capacitor's bottom plate goes to VCM, so the output is (Cs + Cf)/Cf = 2 times the sampled input. The output reset is on whenever PH2 is low, through both non-overlap gaps, so every hold starts from the common mode. A switched-capacitor loop refreshed in PH1 holds the output common mode at VCM. Every input source (signal, VCM, and the quarter-scale taps VQP and VQN) has its own bottom-plate gates, so the signal passes a single switch.
+The stage is a flip-around circuit with bottom-plate sampling. While CLK is high (track, PH1) the sampling and feedback capacitors of each half take the selected input on their bottom plates, with their top plates at VCMI and the amplifier outputs shorted. The top-plate switch opens first (PH1E). While CLK is low (hold, PH2) the feedback capacitor closes the loop around the amplifier and the sampling capacitor's bottom plate goes to VCM, so the output is (Cs + Cf)/Cf = 2 times the sampled input. The output reset is on whenever PH2 is low, through both non-overlap gaps, so every hold starts from the common mode. A switched-capacitor loop refreshed in PH1 holds the output common mode at VCM. Every input source (signal, VCM, and the quarter-scale taps VQP and VQN) has its own bottom-plate switches, so the signal passes a single switch. The signal's switches are bootstrapped, so their gate drive, and with it their on-resistance, does not depend on the input level (section 10).
 
 ```
- INP,INN ─┐  own gates    ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
- VCM ─────┤  per source,  │               │                      │
- VQP,VQN ─┤  PH1 AND  ────┘               ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
-          └──select          PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
+ INP,INN ── bootsw ─┐       ┌─ Cs,Cf ───────┬─ PH1E ─ VCMI        ┌─ OUTP,OUTN (0.5 pF each)
+ VCM ─────┐          ├───────┘               │                      │
+ VQP,VQN ─┴ gates ───┘ (PH1 AND select)      ├──────── OTA core ───┤──── cmp_hi, cmp_lo ── seq ── SOUT,DONE,PASS
+                             PH2: Cs→VCM, Cf→OUT    boostp      │     (test mode only)
                                                     boostn      ├─ CMFB (PH1 refresh)
  IBIAS ── bias ── VBT VBN VBP VCN VCP VBCM VCMI                 └─ output reset (PH2 low)
  CLK ──── clkgen ── PH1 PH1E PH2, sampling phases (+ complements), CMPCK (shifted to VDDA)
@@ -25,7 +25,9 @@ The blocks are listed below.
 | boostn | NMOS-input booster driving the PMOS cascode gates, with its own common-mode loop |
 | bias | cascode bias, VCMI and VBCM from the 20 uA reference current, VCN and VCP through resistor level shifts |
 | cmfb | switched-capacitor common-mode feedback, no static current |
-| tgsw, tgsw_input, tgsw_level | lvt transmission gates: tgsw (top plates, hold-phase bottom plates, output reset) with half-size dummies, tgsw_input for the signal and tgsw_level for VCM and the taps in track, both without dummies |
+| bootsw (two) | bootstrapped NMOS switches of the signal, one circuit per side driving the bottom plates of Cs and Cf, with their own clock doubler |
+| bootck | level shift of the signal's sampling phase into VDDA and non-overlapping phases CK and CKB for both bootsw (sky130_fd_sc_hd cells) |
+| tgsw, tgsw_level | lvt transmission gates: tgsw (top plates, hold-phase bottom plates, output reset) with half-size dummies, tgsw_level for VCM and the taps in track, without dummies |
 | cmp (two) | differential-difference StrongARM comparators, clocked in test mode only |
 | clkgen | non-overlapping phases, early PH1E, sampling phases per source, CMPCK (sky130_fd_sc_hd cells) |
 | seq | self-test sequencer, SystemVerilog |
@@ -85,7 +87,7 @@ The IP is the subcircuit keen_hold of spice/keen_hold.spice. Its pins are listed
 | DONE | output | self-test finished |
 | PASS | output | self-test passed |
 
-spice/keen_hold.spice includes the other levels in spice/ (ota_gb.spice and seq_io.spice) by relative path, so the folder must be kept whole. The leaves are not in spice/. `make netlists` writes each leaf of the Makefile's LEAVES from its schematic to build/xschem, with xschem's `.subckt` and `.ends` lines commented out and a closing `.end`. signoff reads these files as they are, but a plain deck must uncomment those two lines and drop the `.end`, as `make fixtures` does for bias. In the project's own runs ota, boostp and boostn come from their layouts instead. signoff extracts build/layout/NAME.gds (`make layout`) with Magic, capacitance only, and writes every leaf that a run simulates (the extracted core, the schematic leaves and the standard cells they use) to cells.spice in the run's folder, for example build/signoff/keen-hold/spec/power/tt/cells.spice. That file is the simplest complete set of leaves for a plain deck.
+spice/keen_hold.spice includes the other levels in spice/ (ota_gb.spice, seq_io.spice and bootck.spice) by relative path, so the folder must be kept whole. The leaves are not in spice/. `make netlists` writes each leaf of the Makefile's LEAVES from its schematic to build/xschem, with xschem's `.subckt` and `.ends` lines commented out and a closing `.end`. signoff reads these files as they are, but a plain deck must uncomment those two lines and drop the `.end`, as `make fixtures` does for bias. In the project's own runs ota, boostp and boostn come from their layouts instead. signoff extracts build/layout/NAME.gds (`make layout`) with Magic, capacitance only, and writes every leaf that a run simulates (the extracted core, the schematic leaves and the standard cells they use) to cells.spice in the run's folder, for example build/signoff/keen-hold/spec/power/tt/cells.spice. That file is the simplest complete set of leaves for a plain deck.
 
 The table below lists what a deck needs besides the instance, as signoff supplies it and as a plain ngspice run must.
 
@@ -99,9 +101,9 @@ The table below lists what a deck needs besides the instance, as signoff supplie
 | sequencer | build/seq/seq.vvp, linked into the run's folder | build/seq/seq.vvp, named by a lower-case path |
 | start-up file | .spiceinit with `set num_threads=1` and `set ngbehavior=hsa` | the same lines |
 
-The slow and fast corners of section 4 pair the ss or ff devices with the high or low resistors and capacitors. No section of the kit's library does that, so a plain run at those corners copies the model files from a run.sp of signoff. The bridges of spice/seq_io.spice take their threshold (half of `vddd`) and their high level from the parameter `vddd`, so it must match the VDDD supply. clkgen, the comparator clock's level shifter and the sequencer's output buffers are sky130_fd_sc_hd cells. The sequencer itself is build/seq/seq.vvp, compiled by Icarus (`make seq`) and run by d_cosim through Icarus's code model ivlng (ivlng.so beside ngspice's XSPICE code models). The model line names the file as `$ROOT/build/seq/seq.vvp`, and signoff sets that path to a link in the run's folder. Plain ngspice neither expands `$ROOT` nor keeps upper case on that line, so a plain deck needs a copy of spice/seq_io.spice whose line names the file by a lower-case path.
+The slow and fast corners of section 4 pair the ss or ff devices with the high or low resistors and capacitors. No section of the kit's library does that, so a plain run at those corners copies the model files from a run.sp of signoff. The bridges of spice/seq_io.spice take their threshold (half of `vddd`) and their high level from the parameter `vddd`, so it must match the VDDD supply. clkgen, bootck, the comparator clock's level shifter and the sequencer's output buffers are sky130_fd_sc_hd cells. The sequencer itself is build/seq/seq.vvp, compiled by Icarus (`make seq`) and run by d_cosim through Icarus's code model ivlng (ivlng.so beside ngspice's XSPICE code models). The model line names the file as `$ROOT/build/seq/seq.vvp`, and signoff sets that path to a link in the run's folder. Plain ngspice neither expands `$ROOT` nor keeps upper case on that line, so a plain deck needs a copy of spice/seq_io.spice whose line names the file by a lower-case path.
 
-The views of each block are listed below. ota, boostp and boostn are drawn and every bench simulates them from their extracted layouts. bias, cmfb, tgsw, tgsw_input, tgsw_level, cmp, clkgen, the capacitor array and the assembly of the stage are not drawn yet and are simulated as schematics with estimated wire loads. The only model is model/hold_model.sv, a real-number model of the whole stage (section 11).
+The views of each block are listed below. ota, boostp and boostn are drawn and every bench simulates them from their extracted layouts. bias, cmfb, bootsw, tgsw, tgsw_level, cmp, clkgen, bootck, the capacitor array and the assembly of the stage are not drawn yet and are simulated as schematics with estimated wire loads. The only model is model/hold_model.sv, a real-number model of the whole stage (section 11).
 
 | Block | Schematic | Extracted netlist | Layout | Model |
 |---|---|---|---|---|
@@ -111,7 +113,8 @@ The views of each block are listed below. ota, boostp and boostn are drawn and e
 | bias | xschem/bias.sch | none | not drawn | |
 | cmfb | xschem/cmfb.sch | none | not drawn | |
 | tgsw | xschem/tgsw.sch | none | not drawn | |
-| tgsw_input | xschem/tgsw_input.sch | none | not drawn, bootsw takes its place (section 13) | |
+| bootsw | xschem/bootsw.sch | none | not drawn | |
+| bootck | spice/bootck.spice (sky130_fd_sc_hd cells) | none | not drawn | |
 | tgsw_level | xschem/tgsw_level.sch | none | not drawn | |
 | cmp | xschem/cmp.sch | none | not drawn | |
 | clkgen | xschem/clkgen.sch | none | not drawn | |
@@ -130,11 +133,11 @@ The supply currents below are averages over the second microsecond of benches/po
 
 The IBIAS pin is the gate and drain of a diode-connected NMOS (W/L = 16/1 um) to VSSA, so the 20 uA must be sourced into the pin at 0.66 to 0.72 V. A source from VDDA keeps about 0.9 V across it at 1.62 V. The power row is set at tt only, and the ff_n40 figure is given for the supply design.
 
-The benches drive the IP from the sources below, and the loads listed are those that the IP presents to them. In track each signal input charges the bottom plates of Cs and Cf of its half, 0.6 pF, through two input gates, which sets the lag of section 10. In hold the input sees only the open gates.
+The benches drive the IP from the sources below, and the loads listed are those that the IP presents to them. In track each signal input charges the bottom plates of Cs and Cf of its half, 0.6 pF, through its bootstrapped switch (70 to 135 ohm, section 10), which sets the lag of section 11. At the start of each track phase the input also lifts the bottom plate of its bootstrap capacitor from VSSA and supplies the charge of the boosted gate. In hold the input sees only the open switches.
 
 | Pin | Source in the benches | Load of the IP |
 |---|---|---|
-| INP, INN | 100 ohm each | 0.6 pF sampled in track |
+| INP, INN | 100 ohm each | 0.6 pF sampled in track, plus the bootstrap's bottom plate lifted at the start of track |
 | VCM | 1 kohm from 0.85 V (Thevenin equivalent of the ladder) | 1.8 pF MIM decoupling, both Cs bottom plates in every hold, the CMFB refresh capacitors in track, 1.2 pF in the zero test step |
 | VQP, VQN | 1 kohm from VCM ± 62.5 mV | 1.8 pF MIM decoupling each, 0.6 pF each in the positive and negative test steps |
 | CLK | 100 ohm, 0.3 ns edges | three sky130_fd_sc_hd gate inputs and the sequencer |
@@ -234,7 +237,8 @@ The phases follow CLK, and the hold starts at the 50% rise of PH2 at the switche
 | Phase | Active | Timing |
 |---|---|---|
 | PH1 | CLK high | track, CMFB refresh |
-| PH1E | CLK high | falls at least 0.3 ns before PH1, so the top plates open first |
+| PH1E | CLK high | falls at least 0.3 ns before PH1 and before the bootstrapped switches open, so the top plates open first |
+| PH1I | CLK high, SEL = 00 | the signal's sampling phase, falls with PH1E, so that the bootstrapped switches are open before PH2 rises |
 | PH2 | CLK low | hold, after a non-overlap gap of 0.3 to 1.5 ns |
 | CMPCK | CLK rising while HOLDX is high | comparators evaluate and no track phase follows |
 | PH2B | CLK high and the gaps | output reset, so each hold starts from the common mode |

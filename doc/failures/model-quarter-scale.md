@@ -1,0 +1,52 @@
+# Model: quarter-scale agreement lost with the bootstrapped switch
+
+## What failed
+
+With the bootstrapped input switch in place of the transmission gates, the
+project row model_agree_quarter (model and transistors within 1.5 ns on the
+quarter-scale steps of benches/settle_quarter.sp) rose from 1.12 ns to
+1.64 ns at ss_n40. The full-scale row model_agree improved at the same time.
+
+| Corner | Quarter, model | Quarter, transistors | agree_quarter_ns | Full, model | Full, transistors | agree_ns |
+|---|---|---|---|---|---|---|
+| tt | 10.24 ns | 9.32 ns | 0.96 | 12.70 ns | 12.29 ns | 0.42 |
+| ss_n40 | 11.16 ns | 9.73 ns | 1.64 | 13.87 ns | 14.02 ns | 0.15 |
+| ss_85 | 13.35 ns | 11.97 ns | 1.42 | 16.97 ns | 16.24 ns | 0.73 |
+| ff_n40 | 7.73 ns | 6.88 ns | 0.91 | 9.25 ns | 9.19 ns | 0.06 |
+
+The figures are from `signoff sim` of the model bench at each corner on the
+tree after commit f035f01, with the slew bench's new fixtures and KLU in the
+settle decks, core extracted, other blocks schematic.
+
+## Cause
+
+The model's parameters hardly moved. The transistors now settle both step
+sizes about 0.7 to 1.1 ns sooner than with the transmission gates of commit
+3df18d8 (quarter scale 9.73 against 10.39 ns at ss_n40, full scale 14.02
+against 15.13 ns). The wide PMOS of the old input gate kicked the bottom
+plates as it turned off, close to the start of the hold, and the output first
+moved against the step, which the model never had. The bootstrapped switch
+opens before PH2 through an NMOS alone, so that first nanosecond is cleaner.
+
+The model gives the slow settling component one share of every step, fitted
+to the slew bench's full-scale step. Before the switch changed it settled
+full-scale steps about 1 ns early and quarter-scale steps about 1 ns late, and
+both rows held. The transistors' gain of about 1 ns moved the full-scale
+difference near zero and the quarter-scale one past 1.5 ns at ss_n40.
+
+## Attempts
+
+1. The model as it was (one slow share): 1.64 ns at ss_n40, the table above.
+2. The slow share and its time constant fitted at two step sizes, the slew
+   bench's step and the same step with a quarter of the charge, and taken on
+   the straight line between them. The quarter-charge step of the slew bench
+   fitted a share of 2.4% with a 5.2 ns time constant at ss_n40 (2.1% and
+   5.4 ns at ss_85), a longer tail than the full-scale step's 1.96 ns. With
+   those figures the model would settle quarter-scale steps later still, not
+   sooner, so the change was not kept. The whole circuit's quarter-scale tail
+   comes from parts that the slew bench's hold network does not hold, such as
+   the VCM tap that the bottom plates of Cs draw on at the start of the hold.
+
+The row stays in signoff/pending with its figure. A third attempt would give
+the model the start of the hold: the VCM tap's 1 kohm and decoupling, or a
+share of the step measured on the whole circuit's own hold network.
