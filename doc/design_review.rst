@@ -279,8 +279,8 @@ unless marked extracted (ota, boostp and boostn from their layouts).
 The plan's later work (a bootstrapped input switch, the sub-converter of the
 first 1.5-bit stage, power-down and the rest of the stage drawn) was reviewed
 in the same way before any of it was designed. Each case is covered by the
-later work it belongs to. None of that work is built yet, and signoff/pending
-lists each part.
+later work it belongs to. The bootstrapped input switch is built, which closes
+S4. The rest is not built yet, and signoff/pending lists each part.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +321,14 @@ lists each part.
      - A bootstrap capacitor of eight times the boosted node's capacitance
        gives 0.82 VDDA of gate drive at the top of the input range.
      - minor
-     - Cb is at least ten times the boosted node's capacitance.
-     - The bootstrapped switch's on-resistance row at ss_n40 (not built yet).
+     - Cb is at least ten times the boosted node's capacitance. The built
+       switch (xschem/bootsw.sch) has a 20 x 20 um bootstrap capacitor.
+     - Closed. Project rows bootsw_cb (Cb over the boosted node's
+       capacitance, from the slope of the gate drive against the input, at
+       least 10) and bootsw_ron (on-resistance within 10% of its mean from
+       0.6 to 1.1 V) at every corner. The whole run of commit b3c7dcf gave
+       Cb/Cp of 31.4 to 38.2, a gate drive of 1.54 V at 1.1 V input at
+       ss_n40 (0.95 VDDA), and 1.99% at ss_n40, 2.40% at worst (ss_85).
    * - S5
      - The function bench's twelve levels leave threshold errors from
        -125 to +75 mV (high comparator) unseen.

@@ -14,49 +14,56 @@ keen-hold is the front sample-and-hold of a 10-bit pipelined converter on SKY130
 
 ## 1. Results
 
-The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/table.md) in the whole `.ci/run` on a clean clone of commit 3df18d8, on 2026-12-23. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
+The table below gives the rows of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them (build/signoff/keen-hold/spec/values.csv) in the whole `.ci/run` on a clean clone of commit b3c7dcf, on 2026-12-23. In that run ota, boostp and boostn are simulated from their extracted layouts (capacitance only) and every other block is a schematic with estimated wire loads, which is why the tool marks each row "on the schematic". Worst is the worst corner's figure, and noise runs at 85 C at each corner. doc/datasheet.md gives the typical figures too.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 17.13 ns | ss_85 | core extracted | met |
-| settle_16 (stretch) | ≤ 16 ns | 17.13 ns | ss_85 | core extracted | missed |
+| settle, 0.05% of 1.0 Vpp | ≤ 20 ns | 16.24 ns | ss_85 | core extracted | met |
+| settle_16 (stretch) | ≤ 16 ns | 16.24 ns | ss_85 | core extracted | missed |
 | gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 91.39 dB | ss_85 | core extracted | met |
 | gain_90 (stretch) | ≥ 90 dB | 91.39 dB | ss_85 | core extracted | met |
-| pm, main loop | ≥ 60 deg | 76.46 deg | ss_n40 | core extracted | met |
-| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.013 % | ss_85 | core extracted | met |
-| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 204.0 uV | ff_n40 | core extracted | met |
-| power at tt | ≤ 2.4 mW | 2.19 mW | tt | core extracted | met |
+| pm, main loop | ≥ 60 deg | 77.47 deg | ss_n40 | core extracted | met |
+| settle_tail, 20 to 100 ns | ≤ 0.05 % | 0.0083 % | ss_85 | core extracted | met |
+| noise, input-referred at 85 C (estimate from .noise) | ≤ 220 uV | 212.3 uV | ff_n40 | core extracted | met |
+| power at tt | ≤ 2.4 mW | 2.17 mW | tt | core extracted | met |
 | selftest_pass | 1 | 1 | all | core extracted | met |
 | selftest_clocks | ≤ 32 | 17 | all | core extracted | met |
 | selftest_mismatch, 6 samples | 1 | 1 | tt | core extracted | met |
-| model_agree | ≤ 1.5 ns | 1.05 ns | ss_n40 | model against core extracted | met |
-| function_tt | ≤ 0.5 LSB | 0.341 LSB | tt | core extracted | met |
-| function | ≤ 1 LSB | 0.781 LSB | ff_n40 | core extracted | met |
+| model_agree | ≤ 1.5 ns | 0.73 ns | ss_85 | model against core extracted | met |
+| function_tt | ≤ 0.5 LSB | 0.113 LSB | tt | core extracted | met |
+| function | ≤ 1 LSB | 0.230 LSB | ff_n40 | core extracted | met |
 | startup | ≤ 2000 ns | 406 ns | ss_n40 | core extracted | met |
-| cm_pm, lower of track and hold | ≥ 45 deg | 82.7 deg | ss_n40 | core extracted | met |
+| cm_pm, lower of track and hold | ≥ 45 deg | 82.4 deg | ss_n40 | core extracted | met |
 | boostp_pm | ≥ 45 deg | 61.5 deg | ff_n40 | core extracted | met |
 | boostn_pm | ≥ 45 deg | 61.4 deg | tt | core extracted | met |
 | boostp_cm_pm | ≥ 45 deg | 65.4 deg | ff_n40 | core extracted | met |
 | boostn_cm_pm | ≥ 45 deg | 83.1 deg | ss_85 | core extracted | met |
-| offset, sigma of 30 samples (reported) | none | 3.35 mV | tt | core extracted | reported |
+| offset, sigma of 30 samples (reported) | none | 3.98 mV | tt | core extracted | reported |
 | seq_bench, failures of the sequencer testbench | 0 | 0 | no corner | RTL around the model | met |
 | seq_reset, outputs X or Z after reset | 0 | 0 | no corner | RTL in Icarus | met |
 | seq_route, violations after routing | 0 | 0 | slow and fast views | stock flow | met |
 | seq_setup | ≥ 0 ns | 13.03 ns | slow and fast views | stock flow | met |
 | seq_hold | ≥ 0 ns | 0.113 ns | slow and fast views | stock flow | met |
-| sinad, 8.125 MHz sine (project) | ≥ 62 dB | 69.9 dB | ss_n40 | core extracted | met |
-| function_cm, output common mode (project) | ≤ 20 mV | 9.5 mV | ss_85 | core extracted | met |
+| sinad, 8.125 MHz sine (project) | ≥ 74 dB | 80.0 dB | ss_85 | core extracted | met |
+| function_cm, output common mode (project) | ≤ 20 mV | 9.6 mV | ss_85 | core extracted | met |
 | gain at ff, 1.62 V, 85 C (project) | ≥ 80 dB | 87.6 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
 | gain_mismatch, lowest of 16 samples (project) | ≥ 80 dB | 87.6 dB | ss_85 | core extracted | met |
 | gain_ff_low_supply_hot_mismatch, lowest of 16 samples (project) | ≥ 80 dB | 84.1 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
-| model_agree_quarter, ±0.125 V held steps (project) | ≤ 1.5 ns | 1.12 ns | ss_n40 | model against core extracted | met |
+| model_agree_quarter, ±0.125 V held steps (project) | ≤ 1.5 ns | 1.64 ns | ss_n40 | model against core extracted | missed, listed open |
+| bootsw_ron, departure from the mean, 0.6 to 1.1 V (project) | ≤ 10 % | 2.40 % | ss_85 | schematic | met |
+| bootsw_cb, bootstrap capacitor over the boosted node (project) | ≥ 10 | 31.4 | ss_85 | schematic | met |
+| bootsw_stress, any two terminals above VDDA (project) | ≤ 50 mV | 34.8 mV | ff_n40 | schematic | met |
+| bootsw_gate_body, switch gate to body, channel on (project) | reported | 2.86 V | ff_n40 | schematic | reported |
+| bootsw_well, boosted gate above MC's well (project) | ≤ 100 mV | 19.7 mV | ss_n40 | schematic | met |
 | tgsw_ron, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 1171 ohm | ss_n40 | schematic | met |
-| clkgen gaps (project) | 0.3 to 1.5 ns | 0.51 to 1.45 ns | ff_n40, ss_n40 | schematic | met |
+| clkgen gaps (project) | 0.3 to 1.5 ns | 0.45 to 1.22 ns | ff_n40, ss_n40 | schematic | met |
+| clkgen_lead, top plates ahead of the bottom plates (project) | ≥ 0.3 ns | 0.34 ns | ff_n40 | schematic | met |
+| clkgen_boot, bootstrapped switch open ahead of PH2 (project) | ≥ 0.1 ns | 0.13 ns | ff_n40 | schematic | met |
 | cmp_decision at 5 mV (project) | ≤ 2 ns | 1.39 ns | ss_n40 | schematic | met |
 | cmp_eval_current (project) | ≤ 2 uA | 0.005 uA | ss_85 | schematic | met |
-| clkgen_power (project) | ≤ 150 uW | 121 uW | ff_n40 | schematic | met |
+| clkgen_power (project) | ≤ 150 uW | 76.5 uW | ff_n40 | schematic | met |
 
-The run ended SIGNOFF PASS for both configurations. signoff/ota_gb.toml signed off the drawn core (DRC and LVS clean on all three blocks, the planted tail-contact fault caught, core_gain at 91.39 dB worst at ss_85, extracted). signoff/keen-hold.toml met all 41 rows that gate and caught its three planted faults: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (noise). The stretch row settle_16 is printed as missed, gates nothing, and stands in signoff/pending with its figure. signoff/pending also lists the later work that is not built yet.
+signoff/ota_gb.toml ended SIGNOFF PASS: DRC and LVS clean on all three drawn blocks, the planted tail-contact fault caught, and core_gain at 91.39 dB worst at ss_85, extracted. signoff/keen-hold.toml ended SIGNOFF OPEN. Every row that gates was met except the project row model_agree_quarter, which missed 1.5 ns at ss_n40 by 0.14 ns after the input switch changed, and stands in signoff/pending with its figure and the attempts so far (doc/failures/model-quarter-scale.md). Its three planted faults were caught: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (noise). The stretch row settle_16 is printed as missed, gates nothing, and stands in signoff/pending. signoff/pending also lists the later work that is not built yet.
 
 ## 2. Use
 
@@ -145,7 +152,7 @@ The committed record (`make size-ota BUDGET=240 WORKERS=4`) is from the present 
 
 ## 6. Model and sequencer
 
-model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow settling component, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches. The slow component's share of the step (slow_share) and time constant (slow_ns) are fitted by least squares to the slew bench's waveform. The bench writes the parameter file into its run folder, runs the model and the transistors on the full-scale steps of benches/settle.sp and the quarter-scale steps of benches/settle_quarter.sp, which the fit never sees, and prints the settling times with agree_ns (row model_agree) and agree_quarter_ns (row model_agree_quarter). doc/failures/model-settling.md describes the fit and gives its figures at each corner. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault. The patched tree misses model_agree_quarter at tt (1.95 ns), so `make model-fault` ends with an error status once its record is written. doc/datasheet.md (section 11) and the review table (R8) give the figures of these records, rerun at commit c048dd7.
+model/hold_model.sv is a timed real-number model of the stage (finite gain, slewing, two-pole settling with a slow settling component, offset and a seeded kT/C noise draw per sample) that runs in Icarus. It reads its parameters from a file (`+params=FILE`, one `name value` a line) with `+NAME=value` overrides. The command bench `model` (model/model_bench.py) measures every parameter at its corner from the gain, loop, boostloop, slew, offset and noise benches. The slow component's share of the step (slow_share) and time constant (slow_ns) are fitted by least squares to the slew bench's waveform. The bench writes the parameter file into its run folder, runs the model and the transistors on the full-scale steps of benches/settle.sp and the quarter-scale steps of benches/settle_quarter.sp, which the fit never sees, and prints the settling times with agree_ns (row model_agree) and agree_quarter_ns (row model_agree_quarter). doc/failures/model-settling.md describes the fit and gives its figures at each corner. `make model-spectrum` and `make model-ramp` record a 4096-sample spectrum and a slow ramp of the model at tt and ss_85 in doc/records/, and `make model-fault` records the model's parameters with and without the planted bias tail fault. The patched tree misses model_agree_quarter at tt (1.95 ns), so `make model-fault` ends with an error status once its record is written. doc/datasheet.md (section 12) and the review table (R8) give the figures of these records, rerun at commit c048dd7.
 
 The sequencer's testbench (tb/seq_tb.sv, `make seq-bench`) runs rtl/seq.sv around the model with a good stage and with faulty ones (gain 0.5, output stuck at the common mode, 0.25 V output offset), drops TEST and asserts RST_N at every half clock of the sequence, and prints failures. tb/seq_reset_tb.sv (`make seq-reset`) counts outputs that are X or Z after reset. flow/seq_flow.sh (`make seq-flow`) takes the sequencer through the stock OpenROAD flow on sky130hd with a 50 ns clock, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a 5% derate, into build/flow, and prints the routing violations and the worst setup and hold slack. All three are command benches of signoff/keen-hold.toml.
 
@@ -159,5 +166,5 @@ doc/datasheet.md is the IP's datasheet, with its curves in doc/plots/ (generated
 
 The two gain rows with 16 mismatch samples (gain_mismatch at ss_85 and gain_ff_low_supply_hot_mismatch at ff_n40, 1.62 V and 85 C) run benches/gain_edge.sp, which is the gain bench's circuit at its two edge levels only. The lowest gain lay at an edge level in all 32 samples and at the nominal corners, and the edge bench gave the same figure as the 15-point bench for every sample, in 15 CPU-seconds a sample against 31. The two rows together take about 490 CPU-seconds, or about 60 s of wall time at eight runs at a time. These times come from `signoff sim` runs, two at a time on this machine, and not from a whole `.ci/run`.
 
-One whole `.ci/run` on a clean clone of commit 3df18d8, with an empty HOME, took 1371 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench: 1231 s for the rows of signoff/keen-hold.toml and 35 s for its faults. Every extracted finger is a transistor of its own in the simulated netlist, so the finger counts of the core set much of the CI time. With the sinks at 1 um and the folding sources at 2 um fingers (802 fingers in the extracted ota), the whole run of commit 15dd9e7 took 2615 s. At 3 um and 4 um fingers the ota has 429 fingers and 22 dummies.
+One whole `.ci/run` on a clean clone of commit b3c7dcf, with an empty HOME, took 1222 s of wall time on this 8-core machine, with ota, boostp and boostn extracted in every bench: 1061 s for the rows of signoff/keen-hold.toml and 36 s for its faults. The whole-circuit decks solve with KLU, which gave the same figures as the default solver at tt and ss_85 in single runs and took about a third less time. The whole run of commit f035f01, before that change, took 1924 s, although its model bench stopped early on a stalled slew run. Every extracted finger is a transistor of its own in the simulated netlist, so the finger counts of the core set much of the CI time. With the sinks at 1 um and the folding sources at 2 um fingers (802 fingers in the extracted ota), the whole run of commit 15dd9e7 took 2615 s. At 3 um and 4 um fingers the ota has 429 fingers and 22 dummies.
 

@@ -34,7 +34,7 @@ The blocks are listed below.
 
 The ota currents are from an operating point of the gain bench's fixture (benches/fixtures/gain_env.spice) at tt with the outputs at mid-range, on the schematic of commit c048dd7.
 
-Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt, `make size-ota` on the schematic of commit c048dd7) gives 111.4 mV as the smallest margin, at ss_85. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.19 mW at tt from both supplies and IBIAS (section 5).
+Every transistor of ota, boostp and boostn is sized to stay at least 100 mV above its saturation voltage with either output at the edge of its range (0.60 or 1.10 V), at every corner and with fast devices at 1.62 V and 85 C. The sizing record (doc/records/size_ota.txt, `make size-ota` on the schematic of commit c048dd7) gives 111.4 mV as the smallest margin, at ss_85. The cascode gate levels VCN and VCP are set by resistor level shifts above a sink replica and a triode device, so the split of each stack's headroom stays put across the corners. The whole IP draws 2.17 mW at tt from both supplies and IBIAS (section 5).
 
 The core schematic is shown below (xschem/ota.sch, exported by xschem through `make plots`). The two boosters regulate the cascode gates GNP, GNN and GPP, GPN from the cascode sources SNP, SNN and SPP, SPN.
 
@@ -103,7 +103,7 @@ The table below lists what a deck needs besides the instance, as signoff supplie
 
 The slow and fast corners of section 4 pair the ss or ff devices with the high or low resistors and capacitors. No section of the kit's library does that, so a plain run at those corners copies the model files from a run.sp of signoff. The bridges of spice/seq_io.spice take their threshold (half of `vddd`) and their high level from the parameter `vddd`, so it must match the VDDD supply. clkgen, bootck, the comparator clock's level shifter and the sequencer's output buffers are sky130_fd_sc_hd cells. The sequencer itself is build/seq/seq.vvp, compiled by Icarus (`make seq`) and run by d_cosim through Icarus's code model ivlng (ivlng.so beside ngspice's XSPICE code models). The model line names the file as `$ROOT/build/seq/seq.vvp`, and signoff sets that path to a link in the run's folder. Plain ngspice neither expands `$ROOT` nor keeps upper case on that line, so a plain deck needs a copy of spice/seq_io.spice whose line names the file by a lower-case path.
 
-The views of each block are listed below. ota, boostp and boostn are drawn and every bench simulates them from their extracted layouts. bias, cmfb, bootsw, tgsw, tgsw_level, cmp, clkgen, bootck, the capacitor array and the assembly of the stage are not drawn yet and are simulated as schematics with estimated wire loads. The only model is model/hold_model.sv, a real-number model of the whole stage (section 11).
+The views of each block are listed below. ota, boostp and boostn are drawn and every bench simulates them from their extracted layouts. bias, cmfb, bootsw, tgsw, tgsw_level, cmp, clkgen, bootck, the capacitor array and the assembly of the stage are not drawn yet and are simulated as schematics with estimated wire loads. The only model is model/hold_model.sv, a real-number model of the whole stage (section 12).
 
 | Block | Schematic | Extracted netlist | Layout | Model |
 |---|---|---|---|---|
@@ -122,16 +122,16 @@ The views of each block are listed below. ota, boostp and boostn are drawn and e
 | keen_hold | spice/keen_hold.spice, spice/ota_gb.spice | none | not drawn | model/hold_model.sv |
 | seq | rtl/seq.sv | none | routed alone by flow/seq_flow.sh for its timing rows | rtl/seq.sv in Icarus |
 
-The supply currents below are averages over the second microsecond of benches/power.sp, at 20 MS/s with a full-scale sine at 1.17 MHz and TEST low. The bench feeds IBIAS from VDDA through a zero-volt source (vibias), so the VDDA column is that supply's current less the bias current, and the IBIAS column is the current measured in that source. The pin column is the average IBIAS pin voltage, which the bias source must be able to reach. The figures come from `signoff sim signoff/keen-hold.toml power --corner CORNER` on the circuit of commit 23aca91 with the present benches/power.sp, schematic netlists with ota, boostp and boostn extracted. They are figures of the present input gates (tgsw_input) and will be renewed with the bootstrapped switch.
+The supply currents below are averages over the second microsecond of benches/power.sp, at 20 MS/s with a full-scale sine at 1.17 MHz and TEST low. The bench feeds IBIAS from VDDA through a zero-volt source (vibias), so the VDDA column is that supply's current less the bias current, and the IBIAS column is the current measured in that source. The pin column is the average IBIAS pin voltage, which the bias source must be able to reach. The tt figures are from the whole `.ci/run` on a clean clone of commit b3c7dcf and the others from `signoff sim signoff/keen-hold.toml power --corner CORNER` on the same circuit, schematic netlists with ota, boostp and boostn extracted.
 
 | Corner | VDDA, without IBIAS | VDDD | IBIAS | IBIAS pin | Power |
 |---|---|---|---|---|---|
-| tt | 1139.7 uA | 57.5 uA | 20.0 uA | 0.670 V | 2.19 mW |
-| ss_n40 | 1076.7 uA | 46.6 uA | 20.0 uA | 0.722 V | 1.85 mW |
-| ss_85 | 1119.6 uA | 53.1 uA | 20.0 uA | 0.659 V | 1.93 mW |
-| ff_n40 | 1162.2 uA | 61.7 uA | 20.0 uA | 0.690 V | 2.46 mW |
+| tt | 1151.4 uA | 35.4 uA | 20.0 uA | 0.670 V | 2.17 mW |
+| ss_n40 | 1087.1 uA | 29.2 uA | 20.0 uA | 0.722 V | 1.84 mW |
+| ss_85 | 1130.4 uA | 32.2 uA | 20.0 uA | 0.659 V | 1.92 mW |
+| ff_n40 | 1174.9 uA | 38.6 uA | 20.0 uA | 0.690 V | 2.44 mW |
 
-The IBIAS pin is the gate and drain of a diode-connected NMOS (W/L = 16/1 um) to VSSA, so the 20 uA must be sourced into the pin at 0.66 to 0.72 V. A source from VDDA keeps about 0.9 V across it at 1.62 V. The power row is set at tt only, and the ff_n40 figure is given for the supply design.
+The IBIAS pin is the gate and drain of a diode-connected NMOS (W/L = 16/1 um) to VSSA, so the 20 uA must be sourced into the pin at 0.66 to 0.72 V. A source from VDDA keeps about 0.9 V across it at 1.62 V. The power row is set at tt only, and the ff_n40 figure is given for the supply design. The bootstrapped switches moved about 12 uA of the tt current onto VDDA, where their recharge and clock driver run, and took about 22 uA off VDDD, whose sampling-phase drivers no longer swing the wide PMOS gates of the former input gates.
 
 The benches drive the IP from the sources below, and the loads listed are those that the IP presents to them. In track each signal input charges the bottom plates of Cs and Cf of its half, 0.6 pF, through its bootstrapped switch (70 to 135 ohm, section 10), which sets the lag of section 11. At the start of each track phase the input also lifts the bottom plate of its bootstrap capacitor from VSSA and supplies the charge of the boosted gate. In hold the input sees only the open switches.
 
@@ -179,48 +179,54 @@ The range crossings (fast devices at 1.62 V and 85 C, slow devices with low pass
 
 ## 5. Electrical characteristics
 
-The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit 3df18d8 (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run signed off with SIGNOFF PASS.
+The table below gives every row of the specification and the project's own rows as `signoff run signoff/keen-hold.toml` reported them in the whole `.ci/run` on a clean clone of commit b3c7dcf (build/signoff/keen-hold/spec/values.csv). Typical is the tt figure and worst is the worst corner's. "Core extracted" means that ota, boostp and boostn are simulated from their extracted layouts (capacitance only) with every other block as a schematic with estimated wire loads. Noise is taken at 85 C at every corner. The run ended SIGNOFF OPEN, because the project row on quarter-scale model agreement missed its 1.5 ns at ss_n40 and stands in signoff/pending (section 14). Every other row that gates was met.
 
 | Parameter | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| Settling to 0.05% of a 1.0 Vpp step | ≤ 20 ns | 13.08 ns | 17.13 ns | ss_85 | core extracted |
-| Settling, stretch goal | ≤ 16 ns | 13.08 ns | 17.13 ns (missed) | ss_85 | core extracted |
-| Settling tail, 20 to 100 ns of the hold | ≤ 0.05 % | 0.0009 % | 0.013 % | ss_85 | core extracted |
+| Settling to 0.05% of a 1.0 Vpp step | ≤ 20 ns | 12.29 ns | 16.24 ns | ss_85 | core extracted |
+| Settling, stretch goal | ≤ 16 ns | 12.29 ns | 16.24 ns (missed) | ss_85 | core extracted |
+| Settling tail, 20 to 100 ns of the hold | ≤ 0.05 % | 0.0004 % | 0.0083 % | ss_85 | core extracted |
 | DC open-loop gain, outputs 0.60 to 1.10 V | ≥ 80 dB | 96.09 dB | 91.39 dB | ss_85 | core extracted |
 | DC open-loop gain, stretch goal | ≥ 90 dB | 96.09 dB | 91.39 dB | ss_85 | core extracted |
 | DC open-loop gain, fast devices at 1.62 V and 85 C (project) | ≥ 80 dB | | 87.56 dB | ff_n40, 1.62 V, 85 C | core extracted |
 | DC open-loop gain, lowest of 16 mismatch samples (project) | ≥ 80 dB | | 87.59 dB | ss_85 | core extracted |
 | Same, fast devices at 1.62 V and 85 C (project) | ≥ 80 dB | | 84.11 dB | ff_n40, 1.62 V, 85 C | core extracted |
-| Main loop phase margin, hold network | ≥ 60 deg | 78.91 deg | 76.46 deg | ss_n40 | core extracted |
-| CMFB loop phase margin, lower of track and hold | ≥ 45 deg | 87.94 deg | 82.67 deg | ss_n40 | core extracted |
+| Main loop phase margin, hold network | ≥ 60 deg | 78.90 deg | 77.47 deg | ss_n40 | core extracted |
+| CMFB loop phase margin, lower of track and hold | ≥ 45 deg | 87.94 deg | 82.41 deg | ss_n40 | core extracted |
 | boostp loop phase margin | ≥ 45 deg | 63.14 deg | 61.52 deg | ff_n40 | core extracted |
 | boostn loop phase margin | ≥ 45 deg | 61.35 deg | 61.35 deg | tt | core extracted |
 | boostp common-mode loop phase margin | ≥ 45 deg | 68.96 deg | 65.41 deg | ff_n40 | core extracted |
 | boostn common-mode loop phase margin | ≥ 45 deg | 83.28 deg | 83.13 deg | ss_85 | core extracted |
-| Input-referred sampled noise at 85 C (estimate from .noise) | ≤ 220 uV | 193.7 uV | 204.0 uV | ff_n40 | core extracted |
-| Power from both supplies and IBIAS at 20 MS/s | ≤ 2.4 mW | 2.19 mW | | tt only | core extracted |
-| Held error against twice the input, offset removed, typical corner | ≤ 0.5 LSB | 0.341 LSB | | tt | core extracted |
-| Held error against twice the input, offset removed | ≤ 1 LSB | 0.341 LSB | 0.781 LSB | ff_n40 | core extracted |
-| Held output common-mode error (project) | ≤ 20 mV | 9.28 mV | 9.45 mV | ss_85 | core extracted |
-| SINAD, 0.5 V peak output sine at 8.125 MHz, 32 samples (project) | ≥ 62 dB | 79.57 dB | 69.94 dB | ss_n40 | core extracted |
+| Input-referred sampled noise at 85 C (estimate from .noise) | ≤ 220 uV | 201.6 uV | 212.3 uV | ff_n40 | core extracted |
+| Power from both supplies and IBIAS at 20 MS/s | ≤ 2.4 mW | 2.17 mW | | tt only | core extracted |
+| Held error against twice the input, offset removed, typical corner | ≤ 0.5 LSB | 0.113 LSB | | tt | core extracted |
+| Held error against twice the input, offset removed | ≤ 1 LSB | 0.113 LSB | 0.230 LSB | ff_n40 | core extracted |
+| Held output common-mode error (project) | ≤ 20 mV | 9.36 mV | 9.65 mV | ss_85 | core extracted |
+| SINAD, 0.5 V peak output sine at 8.125 MHz, 32 samples (project) | ≥ 74 dB | 84.56 dB | 79.96 dB | ss_85 | core extracted |
 | Start-up to every held output within 1 LSB | ≤ 2000 ns | 355.6 ns | 405.8 ns | ss_n40 | core extracted |
-| Untrimmed input-referred offset, sigma of 30 mismatch samples | reported | 3.35 mV | | tt | core extracted |
+| Untrimmed input-referred offset, sigma of 30 mismatch samples | reported | 3.98 mV | | tt | core extracted |
 | Self-test reports pass | 1 | 1 | 1 | every corner | core extracted |
 | Clocks from TEST rising to DONE rising | ≤ 32 | 17 | 17 | every corner | core extracted |
 | Self-test passes in every mismatch sample (6 samples) | 1 | 1 | 1 | tt | core extracted |
-| Model and transistors agree on the 0.05% settling time, full-scale steps | ≤ 1.5 ns | 0.22 ns | 1.05 ns | ss_n40 | model against core extracted |
-| Same, quarter-scale steps (project) | ≤ 1.5 ns | 0.60 ns | 1.12 ns | ss_n40 | model against core extracted |
+| Model and transistors agree on the 0.05% settling time, full-scale steps | ≤ 1.5 ns | 0.42 ns | 0.73 ns | ss_85 | model against core extracted |
+| Same, quarter-scale steps (project) | ≤ 1.5 ns | 0.96 ns | 1.64 ns (missed) | ss_n40 | model against core extracted |
 | Sequencer in d_cosim with a fixed passing comparator answer gives the passing word | 1 | 1 | | tt | RTL in d_cosim |
+| Bootstrapped switch on-resistance, largest departure from its mean, 0.6 to 1.1 V (project) | ≤ 10 % | 1.52 % | 2.40 % | ss_85 | schematic |
+| Bootstrap capacitor over the boosted node's capacitance (project) | ≥ 10 | 38.2 | 31.4 | ss_85 | schematic |
+| Largest voltage across two terminals of a bootsw device, above VDDA (project) | ≤ 50 mV | 25.3 mV | 34.8 mV | ff_n40 | schematic |
+| Switch devices' gate to body, channels on (project) | reported | 2.71 V | 2.86 V | ff_n40 | schematic |
+| Boosted gate above the n-well of MC (project) | ≤ 100 mV | 10.5 mV | 19.7 mV | ss_n40 | schematic |
 | Comparator decision at 5 mV overdrive (project) | ≤ 2 ns | 0.94 ns | 1.39 ns | ss_n40 | schematic |
 | Comparator decides both signs of 5 mV (project) | 1 | 1 | 1 | every corner | schematic |
 | Comparator VDDA current after its decision (project) | ≤ 2 uA | 0.0022 uA | 0.0054 uA | ss_85 | schematic |
-| Switch on-resistance, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 394 ohm | 1171 ohm | ss_n40 | schematic |
-| Shorter PH1 to PH2 gap (project) | ≥ 0.3 ns | 0.71 ns | 0.51 ns | ff_n40 | schematic |
-| Longer PH1 to PH2 gap (project) | ≤ 1.5 ns | 0.88 ns | 1.45 ns | ss_n40 | schematic |
-| PH1E ahead of PH1 (project) | ≥ 0.3 ns | 0.51 ns | 0.36 ns | ff_n40 | schematic |
+| Transmission gate on-resistance, 0.6 to 1.1 V (project) | ≤ 2000 ohm | 394 ohm | 1171 ohm | ss_n40 | schematic |
+| Shorter PH1 to PH2 gap (project) | ≥ 0.3 ns | 0.62 ns | 0.45 ns | ff_n40 | schematic |
+| Longer PH1 to PH2 gap (project) | ≤ 1.5 ns | 0.74 ns | 1.22 ns | ss_n40 | schematic |
+| PH1E ahead of PH1 and of the bootstrapped switch's opening (project) | ≥ 0.3 ns | 0.50 ns | 0.34 ns | ff_n40 | schematic |
+| Bootstrapped switch open ahead of PH2 (project) | ≥ 0.1 ns | 0.17 ns | 0.13 ns | ff_n40 | schematic |
 | With HOLDX high, a rising clock gives CMPCK and no track phase (project) | 1 | 1 | 1 | every corner | schematic |
 | Selector decode of all four SEL codes (project) | 1 | 1 | 1 | every corner | schematic |
-| Clock generator power (project) | ≤ 150 uW | 102.0 uW | 121.5 uW | ff_n40 | schematic |
+| Clock generator power (project) | ≤ 150 uW | 63.0 uW | 76.5 uW | ff_n40 | schematic |
 | CMFB control level error with the outputs 50 mV high (project) | ±20 mV | -9.29 mV | -9.77 mV | ff_n40 | schematic |
 | Sequencer testbench failures | 0 | 0 | | no corner | RTL around the model, Icarus |
 | Outputs X or Z after reset | 0 | 0 | | no corner | RTL, Icarus |
@@ -228,7 +234,7 @@ The table below gives every row of the specification and the project's own rows 
 | Worst setup slack, 50 ns clock, 5% derate | ≥ 0 ns | 13.03 ns | | slow view | stock OpenROAD flow |
 | Worst hold slack, 5% derate | ≥ 0 ns | 0.113 ns | | fast view | stock OpenROAD flow |
 
-The range crossings of section 4 met every row they ran (doc/records/crossings.txt, schematic netlists).
+The range crossings of section 4 are recorded in doc/records/crossings.txt (schematic netlists). That record and its date are given in section 4.
 
 ## 6. Clock phases and timing
 
@@ -330,20 +336,49 @@ The gain error sits around -0.36 LSB (the mean of the 16 samples). That part is 
 
 The open-loop gain holds under mismatch too. Two project rows of section 5 run the gain bench's two edge levels on 16 mismatch samples each, and the lowest sample gave 87.59 dB at ss_85 and 84.11 dB with fast devices at 1.62 V and 85 C, against 80 dB (whole `.ci/run` of commit 3df18d8, core extracted). doc/failures/core-headroom.md describes the resizing that raised both from under 75 dB.
 
-## 10. Held error for a near-Nyquist sine
+## 10. Bootstrapped input switch
 
-The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit 3df18d8 (core extracted), the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
+Each half of the signal input has one bootstrapped switch (xschem/bootsw.sch). Its two NMOS switch devices (nfet_01v8_lvt, 10/0.15 um each) connect INP or INN to the bottom plates of Cs and Cf in track and share their gate. A 20 x 20 um MIM bootstrap capacitor holds that gate one supply above the input, so the gate drive, and with it the on-resistance, no longer depends on the input level or on the slow corner's thresholds.
+
+In hold the capacitor's bottom plate is grounded and its top plate is recharged to VDDA through an lvt NMOS whose gate a cross-coupled clock doubler lifts well above VDDA, while the switches' gate is held at VSSA through a 12 um lvt cascode with its gate at VDDA. At the start of track a PMOS (MC) connects the top plate to the gate, and the bottom plate follows the input, first through an NMOS clocked by CK and then through one whose gate is the boosted gate, so the gate settles at the input plus nearly a supply (the drive in the table below). The boosted gate starts each track phase from VSSA, so its drive is (Cb VDDA - Cp VIN)/(Cb + Cp), where Cp is the capacitance of the boosted node. The bootsw_ron bench reads Cb/Cp from the slope of that drive against the input level.
+
+With the bootstrapped switch the track share of the noise estimate rose from 133 to 145 uV at ff_n40 and 85 C (noise bench, `signoff sim` on the trees of commits 23aca91 and f035f01), and the total from 204 to 212 uV against the 220 uV row. The noise split of that track network on the schematic (doc/plots/noise_parts.sp, `signoff sim` at ff_n40 and 85 C) gives each switch device of Cs 16.7% of the track noise power, each of Cf 4.9%, the top-plate gates 12.0% (NMOS) and 4.6% (PMOS) a side, and each 100 ohm source resistor of the bench 11.6%.
+
+The switch takes its phases CK and CKB from spice/bootck.spice, which shifts the signal's sampling phase PH1I into VDDA and keeps CK and CKB from ever being high together, as the doubler needs. clkgen times PH1I by PH1E, so the switch opens after the top plates and before PH2 rises. doc/failures/bootsw-sequencing.md gives the order of the phases and the faults that set it.
+
+The figures below are from the whole `.ci/run` named in section 5 (schematic netlists). The on-resistance is read at the end of each track phase with 100 uA drawn from each bottom plate, for inputs from 0.6 to 1.1 V. The stress is the largest voltage across any two terminals (gate-source, gate-drain or drain-source) of any device of both switches during a 0.25 V peak differential sine at 8.125 MHz, after the first 250 ns, above VDDA.
+
+| Corner | Mean on-resistance | Departure from the mean | Gate drive at 1.1 V | Cb/Cp | Stress above VDDA | Gate to body | Gate above MC's well | Open ahead of PH2 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 94.3 ohm | 1.52 % | 1.70 V | 38.2 | 25.3 mV | 2.71 V | 10.5 mV | 0.17 ns |
+| ss_n40 | 91.7 ohm | 1.99 % | 1.54 V | 33.1 | 33.6 mV | 2.54 V | 19.7 mV | 0.31 ns |
+| ss_85 | 131.9 ohm | 2.40 % | 1.53 V | 31.4 | 27.8 mV | 2.54 V | 13.4 mV | 0.27 ns |
+| ff_n40 | 69.8 ohm | 0.89 % | 1.85 V | 37.8 | 34.8 mV | 2.86 V | 9.2 mV | 0.13 ns |
+
+The limits are 10 % on the departure, at least 10 on Cb/Cp, 50 mV on the stress, 100 mV on the well and 0.1 ns ahead of PH2 (clkgen bench). The gate drive is its lowest value, at the top of the input range.
+
+The switch devices' gates reach the input plus the gate drive, up to 2.86 V at ff_n40, against their grounded bodies. That happens only while their channels are on, so their oxide sees the gate drive, which stays under VDDA. The lvt recharge device and the doubler's two NMOS devices also see more than VDDA from gate to body, and likewise only with their channels on. MC is the only p-type device on the boosted node, and its n-well is on the top plate, the highest node of the circuit. The well figure is the most that MC's drain, the gate, rises above that well at the edges of the phases, by capacitive kick. The drains of the two p-type devices whose wells are on VDDA (MPU and MCP) rise about 0.1 V above VDDA as CK rises (stand-alone runs of the switch pair, decks not kept).
+
+The on-resistance at the four corners is shown below (`make plot-bootsw`, schematic). Each corner's band is 10% about its own mean.
+
+![Bootstrapped switch on-resistance](plots/bootsw_ron.png)
+
+The bootstrap capacitors start empty at power-up, and the start-up row (section 5) covers their charging. From an operating point they reach their final charge in about four periods at ss_n40 (a stand-alone run of the switch pair, deck not kept), so bootsw_ron reads its first level in the eighth period.
+
+## 11. Held error for a near-Nyquist sine
+
+The sine bench holds 32 samples of a coherent sine at 8.125 MHz (13 cycles in 32 periods, 0.5 V peak at the output) after six samples of settling. The table gives, for the whole `.ci/run` on a clean clone of commit b3c7dcf (core extracted), the SINAD of a fitted sine and the largest held error against twice the input at the fall of PH1E, offset removed.
 
 | Corner | SINAD | Largest held error | Sampling lag that gives that error |
 |---|---|---|---|
-| tt | 79.6 dB | 14.0 LSB | 0.54 ns |
-| ss_n40 | 69.9 dB | 27.7 LSB | 1.06 ns |
-| ss_85 | 80.3 dB | 23.6 LSB | 0.90 ns |
-| ff_n40 | 75.1 dB | 8.3 LSB | 0.32 ns |
+| tt | 84.6 dB | 11.3 LSB | 0.43 ns |
+| ss_n40 | 81.5 dB | 23.3 LSB | 0.89 ns |
+| ss_85 | 80.0 dB | 20.4 LSB | 0.78 ns |
+| ff_n40 | 88.8 dB | 5.9 LSB | 0.23 ns |
 
-The held error is almost all a fixed lag of the track network (the time constant of the source resistance, the input gate and the 0.6 pF it charges), computed here as error / (2π · 8.125 MHz · 0.5 V). A fixed lag shifts the sampling instant and adds no distortion, so the SINAD, which is what a converter sees, is 69.9 dB or more at every corner, against the row's 62 dB.
+The held error is almost all a fixed lag of the track network (the time constant of the source resistance, the bootstrapped switch and the capacitors it charges), computed here as error / (2π · 8.125 MHz · 0.5 V). A fixed lag shifts the sampling instant and adds no distortion, so the SINAD, which is what a converter sees, is 80.0 dB or more at every corner, against the row's 74 dB. With the transmission gates that the bootstrapped switch replaced, the whole run of commit 3df18d8 gave 69.9 dB at ss_n40 and 75.1 to 80.3 dB at the other corners.
 
-## 11. Model
+## 12. Model
 
 model/hold_model.sv is a timed real-number model of the stage for system simulation in Icarus. It samples the selected input at the fall of CLK, starts the hold after the clock generator's delay, and settles the held value as a two-pole loop whose rate is limited to the slew rate. A slow settling component, a share of the step with a time constant of its own, delays the last part of the settling, and the static gain, the offset and a kT/C noise draw per sample set the final value. The equations are as follows.
 
@@ -367,18 +402,18 @@ Every parameter is measured at the corner by the model bench (model/model_bench.
 | noise | noise bench at the corner's own temperature |
 | hold delay | CLK fall to the 50% rise of PH2 in the settle run |
 
-The fitted share k runs from 0.17 at ss_85 to 0.86 at ff_n40 and τs from 1.0 to 2.6 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V, row model_agree) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V, row model_agree_quarter) within 1.5 ns of the transistors at every corner. The figures below are from the model bench in the whole `.ci/run` on a clean clone of commit 3df18d8 (build/signoff/keen-hold/spec/model/CORNER/command.log, core extracted, other blocks as schematics). Each settling time is the later of the two steps, and each agreement is the larger difference of the two steps taken one by one.
+The fitted share k runs from 0.17 at ss_85 to 0.86 at ff_n40 and τs from 1.0 to 2.6 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V, row model_agree) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V, row model_agree_quarter) within 1.5 ns of the transistors at every corner but one. Quarter-scale steps at ss_n40 miss that by 0.14 ns since the bootstrapped switch replaced the input gates (doc/failures/model-quarter-scale.md). The figures below are from the model bench in the whole `.ci/run` on a clean clone of commit b3c7dcf (build/signoff/keen-hold/spec/model/CORNER/command.log, core extracted, other blocks as schematics). Each settling time is the later of the two steps, and each agreement is the larger difference of the two steps taken one by one.
 
 | Corner | Full scale, model | Full scale, transistors | agree_ns | Quarter scale, model | Quarter scale, transistors | agree_quarter_ns | Slew rate | k | τs |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.86 ns | 13.08 ns | 0.22 ns | 10.38 ns | 9.84 ns | 0.60 ns | 0.124 V/ns | 0.29 | 1.74 ns |
-| ss_n40 | 14.08 ns | 15.13 ns | 1.05 ns | 11.33 ns | 10.39 ns | 1.12 ns | 0.112 V/ns | 0.43 | 1.99 ns |
-| ss_85 | 17.11 ns | 17.13 ns | 0.02 ns | 13.48 ns | 12.55 ns | 0.99 ns | 0.099 V/ns | 0.17 | 2.63 ns |
-| ff_n40 | 9.40 ns | 9.73 ns | 0.33 ns | 7.86 ns | 7.29 ns | 0.63 ns | 0.154 V/ns | 0.86 | 1.04 ns |
+| tt | 12.70 ns | 12.29 ns | 0.42 ns | 10.24 ns | 9.32 ns | 0.96 ns | 0.126 V/ns | 0.29 | 1.74 ns |
+| ss_n40 | 13.87 ns | 14.02 ns | 0.15 ns | 11.16 ns | 9.73 ns | 1.64 ns (missed) | 0.114 V/ns | 0.42 | 1.96 ns |
+| ss_85 | 16.97 ns | 16.24 ns | 0.73 ns | 13.35 ns | 11.97 ns | 1.42 ns | 0.100 V/ns | 0.17 | 2.62 ns |
+| ff_n40 | 9.25 ns | 9.19 ns | 0.06 ns | 7.73 ns | 6.88 ns | 0.91 ns | 0.157 V/ns | 0.86 | 1.03 ns |
 
 The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched, so it settles full-scale steps early. It settles quarter-scale steps late, which suggests that the transistors' slow part is a smaller share of a small step, while the model's share is one constant. Its gain is one constant too, so it shows no gain nonlinearity.
 
-The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures. The records were rerun at commit c048dd7, whose circuit is that of 3df18d8, and the model bench gave exactly the parameters of the whole run at both corners.
+The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures. The records were rerun at commit c048dd7, whose circuit is that of 3df18d8, and the model bench gave exactly the parameters of the whole run at both corners. They were not rerun with the bootstrapped switch. In the whole run of commit b3c7dcf the slew rate and the slow component differ from those parameters by under 2% at tt and ss_85, but the noise draw rose from 176 to 181 uV at tt and from 187 to 194 uV at ss_85, with the track network's share (section 10), so the SNDR below would be about 0.3 dB lower now.
 
 | Figure | tt | ss_85 |
 |---|---|---|
@@ -390,7 +425,7 @@ The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make
 
 The SNDR is set by the noise draw, 176 uV at tt and 187 uV at ss_85 referred to the input, from the noise bench at each corner's own temperature. The spectrum at tt is shown in section 12.
 
-## 12. Curves
+## 13. Curves
 
 The curves below are generated by doc/plots/plots.py (`make plots`, outside CI) from the simulation runs that it starts, and each names its run in its footer. The committed pictures come from `make plots` at commit c048dd7, whose circuit is that of 3df18d8. The OTA core is extracted (capacitance only) in every run except the noise split, which needs the schematic's device names.
 
@@ -414,17 +449,18 @@ The model's output spectrum at tt (`make model-spectrum`, 4096 samples, kT/C noi
 
 ![Model spectrum](plots/model_spectrum.png)
 
-## 13. Open items
+## 14. Open items
 
-One stretch goal of the specification is missed and stays open. Settling at ss_85 takes 17.13 ns against the stretch goal of 16 ns (the row itself is 20 ns), in the whole `.ci/run` on a clean clone of commit 3df18d8 with the core extracted. The row is printed as missed in every run, gates nothing and is listed in signoff/pending. The other stretch goal, a DC gain of 90 dB, is now met, with 91.39 dB at ss_85.
+One stretch goal of the specification is missed and stays open. Settling at ss_85 takes 16.24 ns against the stretch goal of 16 ns (the row itself is 20 ns), in the whole `.ci/run` on a clean clone of commit b3c7dcf with the core extracted. The row is printed as missed in every run, gates nothing and is listed in signoff/pending. The other stretch goal, a DC gain of 90 dB, is met, with 91.39 dB at ss_85.
 
-Only the OTA core is drawn. Every other block (bias, cmfb, the switches, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 11). The self-test's limits are given in section 7.
+One project row is missed. The model settles quarter-scale steps 1.64 ns later than the transistors at ss_n40, against 1.5 ns, in the same run. The transistors settle both step sizes sooner with the bootstrapped switch, and the model's slow settling component is one share of every step (doc/failures/model-quarter-scale.md records the figures and two attempts). The row is listed in signoff/pending.
+
+Only the OTA core is drawn. Every other block (bias, cmfb, the switches and their clock driver, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 12). The self-test's limits are given in section 7.
 
 The later work below is planned and not built. Each item is listed in signoff/pending.
 
 | Item | Content |
 |---|---|
-| bootstrapped input switch | bootsw in place of tgsw_input, with its on-resistance, stress and start-up rows and a raised SINAD row |
 | sub-converter | the 1.5-bit decisions on new outputs DH and DL every cycle, with code, threshold-spread, kick and timing rows |
 | power-down | input PD, with its current and wake-up rows |
-| rest of the stage drawn | layouts of bootsw, tgsw, tgsw_level, cmfb, bias, cmp and the capacitor array |
+| rest of the stage drawn | layouts of bootsw, tgsw, tgsw_level, cmfb, bias, cmp, clkgen with the bootstrapped switches' clock driver, and the capacitor array |

@@ -53,3 +53,10 @@ bench's error at ff_n40 rose from 0.22 LSB to 0.80 LSB, almost all of it a
 gain error of -0.11 %, and returns to 0.22 LSB with the old gate in place.
 Half-size dummies on the new gate bring it only to 0.70 LSB. The cause is
 not found yet.
+
+## Later
+
+The bootstrapped input switch (xschem/bootsw.sch, doc/failures/bootsw-sequencing.md)
+replaced tgsw_input. In the whole `.ci/run` on a clean clone of commit b3c7dcf
+(core extracted) the sine bench gave 84.6 dB at tt, 81.5 dB at ss_n40, 80.0 dB
+at ss_85 and 88.7 dB at ff_n40, against the raised row of 74 dB.
