@@ -35,7 +35,7 @@ DRAWN     := ota boostp boostn
 GDS       := $(DRAWN:%=build/layout/%.gds)
 CORE      := signoff/ota_gb.toml
 
-.PHONY: all setup packages netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png plots plot-% test unit \
+.PHONY: all setup packages netlists fixtures seq seq-bench seq-reset seq-flow layout layout-png plots test unit \
         signoff main tgsw-sweep gain-spread size-ota crossings model-spectrum model-ramp model-fault clean
 
 all: setup netlists fixtures seq layout

@@ -23,10 +23,11 @@ settle decks, core extracted, other blocks schematic.
 The model's parameters hardly moved. The transistors now settle both step
 sizes about 0.7 to 1.1 ns sooner than with the transmission gates of commit
 3df18d8 (quarter scale 9.73 against 10.39 ns at ss_n40, full scale 14.02
-against 15.13 ns). The wide PMOS of the old input gate kicked the bottom
-plates as it turned off, close to the start of the hold, and the output first
-moved against the step, which the model never had. The bootstrapped switch
-opens before PH2 through an NMOS alone, so that first nanosecond is cleaner.
+against 15.13 ns). The likely reason, not checked by a run of its own, is the
+first nanosecond of the hold, in which the output used to move about 0.09 V
+against the step. The wide PMOS of the old input gate turned off close to the
+start of the hold, while the bootstrapped switch opens before PH2 through an
+NMOS alone.
 
 The model gives the slow settling component one share of every step, fitted
 to the slew bench's full-scale step. Before the switch changed it settled
@@ -43,10 +44,16 @@ difference near zero and the quarter-scale one past 1.5 ns at ss_n40.
    fitted a share of 2.4% with a 5.2 ns time constant at ss_n40 (2.1% and
    5.4 ns at ss_85), a longer tail than the full-scale step's 1.96 ns. With
    those figures the model would settle quarter-scale steps later still, not
-   sooner, so the change was not kept. The whole circuit's quarter-scale tail
-   comes from parts that the slew bench's hold network does not hold, such as
-   the VCM tap that the bottom plates of Cs draw on at the start of the hold.
+   sooner, so the change was not kept.
 
-The row stays in signoff/pending with its figure. A third attempt would give
-the model the start of the hold: the VCM tap's 1 kohm and decoupling, or a
-share of the step measured on the whole circuit's own hold network.
+In the whole run of commit b3c7dcf the whole circuit's error after a
+quarter-scale step at ss_n40 decays with about the model's own time constant
+(1.9 ns) but is about half the model's from 3 ns on (18.5 against 33.2 mV at
+3 ns, 1.05 against 2.48 mV at 8 ns, model/ss_n40 run folder of that CI run).
+The slew bench's quarter-charge step has a far smaller tail (2.4%), so the whole circuit's
+slow part at that size comes from something that the slew bench's static hold
+network does not hold.
+
+The row stays in signoff/pending with its figure. A third attempt needs a
+block bench whose step reproduces that tail, so that the model's share can be
+fitted at two sizes on it.
