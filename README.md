@@ -122,7 +122,7 @@ The map below gives, for each block, its schematic, its layout script, the bench
 
 ## 4. Benches
 
-Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the transmission gates' on-resistance at ss_n40 in doc/records/. The bootstrapped switches have two benches of their own. bootsw_ron steps the input from 0.6 to 1.1 V and prints the on-resistance's largest departure from its mean and the bootstrap capacitor's ratio to the boosted gate's capacitance, and bootsw_stress runs a full-scale sine and prints the largest voltage across any two terminals of any of their devices above VDDA. The sine bench samples a coherent full-scale sine at 8.125 MHz and reports SINAD. `make crossings`, which CI does not run, runs each block's shortest bench once at the range crossings of crossings/crossings.toml and records the figures and misses in doc/records/crossings.txt.
+Benches are plain ngspice decks in benches/, listed with their rows in signoff/keen-hold.toml. Figures that a deck cannot compute come from the scripts in measure/, which have unit tests in tests/. The noise figure is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. `make tgsw-sweep` records the transmission gates' on-resistance at ss_n40 in doc/records/. The bootstrapped switches have two benches of their own. bootsw_ron steps the input from 0.6 to 1.1 V and prints the on-resistance's largest departure from its mean and the bootstrap capacitor's ratio to the boosted gate's capacitance, and bootsw_stress runs a full-scale sine and prints the largest voltage across any two terminals of any of their devices above VDDA. The sine bench samples a coherent full-scale sine at 8.125 MHz and reports SINAD. `make crossings`, which CI does not run, runs each block's shortest bench once at the range crossings of crossings/crossings.toml and records the figures and misses in doc/records/crossings.txt. Its run on the circuit of commit b3c7dcf missed only clkgen_boot, at two crossings, which signoff/pending lists.
 
 ## 5. Sizing
 

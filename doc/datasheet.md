@@ -175,7 +175,7 @@ Every figure of section 5 is given at the corners below. Noise is taken at 85 C 
 | ss_85 | slow | 1.62 V | 85 C | high |
 | ff_n40 | fast | 1.98 V | -40 C | low |
 
-The range crossings (fast devices at 1.62 V and 85 C, slow devices with low passives, the supplies 0.36 V apart both ways) were run once per block outside CI with `make crossings` (doc/records/crossings.txt).
+The range crossings (fast devices at 1.62 V and 85 C, slow devices with low passives, the supplies 0.36 V apart both ways) were run once per block outside CI with `make crossings` on the circuit of commit b3c7dcf (doc/records/crossings.txt, schematic netlists). Every row run there was met except clkgen_boot, the bootstrapped switch's lead on PH2. It was -0.06 ns with VDDA at 1.62 V and VDDD at 1.98 V and 0.07 ns with fast devices, high passives and -40 C, against 0.1 ns. Both stand in signoff/pending (doc/failures/bootsw-sequencing.md).
 
 ## 5. Electrical characteristics
 
@@ -234,7 +234,7 @@ The table below gives every row of the specification and the project's own rows 
 | Worst setup slack, 50 ns clock, 5% derate | ≥ 0 ns | 13.03 ns | | slow view | stock OpenROAD flow |
 | Worst hold slack, 5% derate | ≥ 0 ns | 0.113 ns | | fast view | stock OpenROAD flow |
 
-The range crossings of section 4 are recorded in doc/records/crossings.txt (schematic netlists). That record and its date are given in section 4.
+The range crossings of section 4 met every row they ran but one (section 4).
 
 ## 6. Clock phases and timing
 

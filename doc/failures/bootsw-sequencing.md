@@ -83,3 +83,22 @@ With MOFF at 1 um, boot_lead_ns was 0.07 ns at ff_n40 and 0.10 ns at tt,
 which is why it is 2 um. The drains of MPU and MCP, whose wells are on VDDA,
 rise up to about 0.14 V above VDDA as CK rises. They are not on the boosted
 node and are not in well_fwd_mv.
+
+## Range crossings
+
+`make crossings` on the circuit of commit b3c7dcf (doc/records/crossings.txt,
+schematic netlists) met every bootsw row at every crossing, but clkgen_boot
+missed at two of them: -0.06 ns with VDDA at 1.62 V and VDDD at 1.98 V
+(vdda_low), where the switch's chain in VDDA is slow against clkgen in VDDD,
+and 0.07 ns at ff, -40 C with high passives (ff_rc_high). The function and
+noise rows at vdda_low were met (0.079 LSB and 212.7 uV).
+
+One attempt at a fix was run and not kept. clkgen took the switches' own CKB
+back as the last input of the AND that releases phase 2, in place of PH1IB,
+and the delay before PH2 went back to clkdlybuf4s15_1. The switch then opened
+0.48 to 1.32 ns ahead of PH2 at the four corners and the crossings run
+(clkgen bench, `signoff sim`), but PH2 rose 2.23 ns after PH1 fell at ss_n40
+and 2.02 ns at ss_85, against the 1.5 ns of clkgen_gap_max, because the level
+shift and the non-overlap of CK and CKB now sit in front of phase 2 as well.
+A handshake needs a faster path from PH1I to CKB first. The misses stand in
+signoff/pending.
