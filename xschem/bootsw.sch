@@ -31,7 +31,7 @@ T {bootstrap capacitor} 600 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -200 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 -230 0 1 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 640 -170 0 1 {name=l10 sig_type=std_logic lab=bot}
-T {about 40 times the gate node} 580 -155 0 0 0.2 0.2 {}
+T {over 30 times the gate node} 580 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=MBI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l11 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 920 -170 0 1 {name=l12 sig_type=std_logic lab=IN}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1440 170 0 1 {name=l43 sig_type=std_logic lab=cas}
 C {lab_pin.sym} 1440 230 0 1 {name=l44 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1400 200 0 0 {name=l45 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1440 200 0 1 {name=l46 sig_type=std_logic lab=VSSA}
-T {opens the switch inside the gap} 1360 245 0 0 0.2 0.2 {}
+T {weak beside MCAS, keeps its stress low} 1360 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MCP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l47 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 230 0 1 {name=l48 sig_type=std_logic lab=cas}
@@ -128,7 +128,6 @@ T {mirror of CD1} 1120 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 600 0 0 {name=CV2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 570 0 1 {name=l69 sig_type=std_logic lab=dbl2}
 C {lab_pin.sym} 1360 630 0 1 {name=l70 sig_type=std_logic lab=VSSA}
-T {} 1300 645 0 0 0.2 0.2 {}
 T {wire loads} 0 860 0 0 0.3 0.3 {}
 C {capa.sym} 40 960 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 40 930 0 0 {name=l71 sig_type=std_logic lab=IN}

@@ -356,9 +356,10 @@ T {eight switch gates} 1800 710 0 0 0.2 0.2 {}
 T {phase 2: waits for phase 1 off} 820 540 0 0 0.25 0.25 {}
 T {eight switch gates} 1800 840 0 0 0.2 0.2 {}
 T {signal phase, timed by PH1E} -60 1160 0 0 0.2 0.2 {}
-T {The signal phase falls with PH1E. The bootstrapped switch opens 0.6 to 1.3 ns
-after its phase, through the level shift into VDDA and its own turn-off,
-and must be off before PH2 rises, while the top plates are already open.} -60 1300 0 0 0.2 0.2 {}
+T {The signal phase falls with PH1E. The bootstrapped switches open only after
+the level shift into VDDA, the non-overlap of their phases and their own
+turn-off, and must be off before PH2 rises, while the top plates are already
+open. The clkgen bench times that lead (boot_lead_ns).} -60 1300 0 0 0.2 0.2 {}
 T {selector decode, SEL[1:0], and sampling phases} -80 990 0 0 0.25 0.25 {}
 T {bootstrapped switch driver} 660 1290 0 0 0.2 0.2 {}
 T {one sampling phase} -60 1460 0 0 0.2 0.2 {}
@@ -369,5 +370,5 @@ T {one sampling phase} -60 2060 0 0 0.2 0.2 {}
 T {four small negative-step gates} 660 2190 0 0 0.2 0.2 {}
 T {every sampling gate off} 900 1000 0 0 0.2 0.2 {}
 T {The complements rise last, and PH1B rises a stage before PH1 falls,
-so PH1 and these four stand for every switch of the track phase.} 900 1060 0 0 0.2 0.2 {}
+so PH1 and these four stand for every transmission gate of the track phase.} 900 1060 0 0 0.2 0.2 {}
 T {wire loads} 0 2430 0 0 0.3 0.3 {}

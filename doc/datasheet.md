@@ -342,7 +342,7 @@ Each half of the signal input has one bootstrapped switch (xschem/bootsw.sch). I
 
 In hold the capacitor's bottom plate is grounded and its top plate is recharged to VDDA through an lvt NMOS whose gate a cross-coupled clock doubler lifts well above VDDA, while the switches' gate is held at VSSA through a 12 um lvt cascode with its gate at VDDA. At the start of track a PMOS (MC) connects the top plate to the gate, and the bottom plate follows the input, first through an NMOS clocked by CK and then through one whose gate is the boosted gate, so the gate settles at the input plus nearly a supply (the drive in the table below). The boosted gate starts each track phase from VSSA, so its drive is (Cb VDDA - Cp VIN)/(Cb + Cp), where Cp is the capacitance of the boosted node. The bootsw_ron bench reads Cb/Cp from the slope of that drive against the input level.
 
-With the bootstrapped switch the track share of the noise estimate rose from 133 to 145 uV at ff_n40 and 85 C (noise bench, `signoff sim` on the trees of commits 23aca91 and f035f01), and the total from 204 to 212 uV against the 220 uV row. The noise split of that track network on the schematic (doc/plots/noise_parts.sp, `signoff sim` at ff_n40 and 85 C) gives each switch device of Cs 16.7% of the track noise power, each of Cf 4.9%, the top-plate gates 12.0% (NMOS) and 4.6% (PMOS) a side, and each 100 ohm source resistor of the bench 11.6%.
+With the bootstrapped switch the track share of the noise estimate rose from 133 to 145 uV at ff_n40 and 85 C (noise bench, `signoff sim` on the trees of commits 23aca91 and f035f01), and the total from 204 to 212 uV against the 220 uV row. The noise split of that track network on the schematic (doc/plots/noise_parts.sp, `signoff sim` at ff_n40 and 85 C on the circuit of commit f035f01) gives each switch device of Cs 16.7% of the track noise power, each of Cf 4.9%, the top-plate gates 12.0% (NMOS) and 4.6% (PMOS) a side, and each 100 ohm source resistor of the bench 11.6%.
 
 The switch takes its phases CK and CKB from spice/bootck.spice, which shifts the signal's sampling phase PH1I into VDDA and keeps CK and CKB from ever being high together, as the doubler needs. clkgen times PH1I by PH1E, so the switch opens after the top plates and before PH2 rises. doc/failures/bootsw-sequencing.md gives the order of the phases and the faults that set it.
 

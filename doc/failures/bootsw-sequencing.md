@@ -70,7 +70,8 @@ ties together.
 
 Benches bootsw_stress (both switches, their driver and the sampling network,
 0.25 V peak differential sine at 8.125 MHz, after 250 ns), bootsw_ron and
-clkgen, `signoff sim` on the schematic netlists of the final circuit.
+clkgen, `signoff sim` on the schematic netlists of the circuit of commit f035f01
+(the whole CI run of b3c7dcf, same circuit, gave the same figures).
 
 | Corner | stress_mv | well_fwd_mv | ron_flat_pct | cb_cp_ratio | boot_lead_ns | lead_ns |
 |---|---|---|---|---|---|---|
