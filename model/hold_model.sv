@@ -153,21 +153,28 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
   // inner state is clamped with it so that it does not wind up while slewing.
   // The slow settling component moves the loop's goal: it starts short of
   // the target by the slow share of the step and closes on the slow time
-  // constant, and the loop follows it.
-  real output_v = 0.0, inner = 0.0, goal, error, rate, elapsed;
+  // constant, and the loop follows it. Its clock starts when the loop last
+  // left the slew limit (linear_from): while the input pair is steered fully
+  // the boosters do not settle, so a step that slews keeps its whole slow
+  // share until slewing ends, and a step that never slews starts it at the
+  // beginning of the hold.
+  real output_v = 0.0, inner = 0.0, goal, error, rate, elapsed, linear_from;
 
   always begin
     @(posedge hold);
     output_v = 0.0;
     inner    = 0.0;
+    linear_from = began;
     while (hold) begin
       #(step_ps);
-      elapsed  = $realtime * 1e-12 - began;
+      elapsed  = $realtime * 1e-12 - linear_from;
       goal     = target * (1.0 - slow_share * $exp(-elapsed / tau_slow));
       error    = goal - output_v;
       inner    = inner + (1.0 - $exp(-pole2 * dt)) * (error - inner);
-      if (inner * unity > slew)  inner = slew / unity;
-      if (inner * unity < -slew) inner = -slew / unity;
+      if (inner * unity > slew || inner * unity < -slew) begin
+        inner       = (inner > 0 ? slew : -slew) / unity;
+        linear_from = $realtime * 1e-12;
+      end
       rate     = unity * inner;
       output_v = output_v + dt * rate;
     end

@@ -167,6 +167,27 @@ def test_slow_component_starts_short_of_the_target(binary, tmp_path):
         assert np.interp(start + elapsed, time, vout) == pytest.approx(expected, abs=1e-3)
 
 
+def test_slow_component_starts_when_slewing_ends(binary, tmp_path):
+    # 0.5 V at 0.1 V/ns with 20% left to a 20 ns component: the goal stays
+    # at 0.4 V while the output slews, and the loop leaves the slew limit
+    # slew/unity = 0.1 V/ns / (pi/ns) = 32 mV short of it, at 3.68 ns. 10 ns
+    # later the output is 0.5 V * (1 - 0.2 * exp(-10/20)) less the loop's
+    # lag; a slow clock started with the hold would be about 10 mV higher.
+    code, _, wave = run_model(binary, tmp_path, clocked([0.25]),
+                              [("a0", 1e9), ("slew_v_ns", 0.1), ("slow_share", 0.2), ("slow_ns", 20.0),
+                               ("wn_mhz", 1000.0)])
+    assert code == 0
+    time, vout, hold = wave[:, 0], wave[:, 1], wave[:, 2]
+    start = time[1:][np.diff(hold) > 0][0]
+    inside = (hold[1:] > 0) & (hold[:-1] > 0) & (time[1:] > start)
+    rate = np.diff(vout) / np.diff(time)
+    slewing = time[1:][inside & (rate > 0.099e9)]
+    assert slewing[-1] - start == pytest.approx(3.68e-9, abs=0.05e-9)
+    lag = 2 / (2 * math.pi * 1e9)
+    expected = 0.5 * (1 - 0.2 * math.exp(-(10e-9 - lag) / 20e-9))
+    assert np.interp(slewing[-1] + 10e-9, time, vout) == pytest.approx(expected, abs=0.5e-3)
+
+
 @pytest.mark.parametrize("name, value", [("slow_share", 1.0), ("slow_share", -0.1), ("slow_ns", 0.0)])
 def test_slow_component_out_of_range_stops_the_run(binary, tmp_path, name, value):
     code, _, _ = run_model(binary, tmp_path, clocked([0.1]), [(name, value)])

@@ -1,4 +1,4 @@
-# Model: quarter-scale agreement lost with the bootstrapped switch
+# Model: quarter-scale agreement lost with the bootstrapped switch, and regained
 
 ## What failed
 
@@ -54,6 +54,35 @@ The slew bench's quarter-charge step has a far smaller tail (2.4%), so the whole
 slow part at that size comes from something that the slew bench's static hold
 network does not hold.
 
-The row stays in signoff/pending with its figure. A third attempt needs a
-block bench whose step reproduces that tail, so that the model's share can be
-fitted at two sizes on it.
+3. The slow component's clock started when the loop last leaves the slew
+   limit, not when the hold starts. The waveforms of the
+   whole run of b3c7dcf show why one share cannot serve both sizes: after
+   the last slewing the transistors' error decays with one time constant
+   (about 1.95 ns at ss_n40) at both sizes, and at 8 ns the quarter-scale
+   error is 0.8% of its step in the whole circuit and in the slew bench with
+   a quarter of the charge alike, against 2.1% for the full-scale step. The
+   full-scale step slews for about 1.7 ns longer. A share that decays from
+   the start of the hold loses part of itself while the step slews, so the
+   fit to the full-scale step inflated it (0.42 at ss_n40) and the
+   quarter-scale step, which never slews, kept all of it. With the clock
+   started at the end of slewing the fit gives 0.18 at ss_n40 (rms 0.010 mV,
+   against 0.012 mV before) and the model is kept.
+
+The third attempt was first replayed with the stored waveforms of that run
+at all four corners (the same fit on the same slew bench step, then the
+model on the settle stimuli), then checked with `signoff sim` of the model
+bench at ss_n40.
+
+| Corner | slow_share | slow_ns | agree_ns | agree_quarter_ns |
+|---|---|---|---|---|
+| tt | 0.099 | 1.71 | 0.38 | 0.52 |
+| ss_n40 | 0.175 | 1.94 | 0.23 | 0.29 |
+| ss_85 | 0.084 | 2.59 | 1.14 | 0.05 |
+| ff_n40 | 0.384 | 0.94 | 0.35 | 0.19 |
+
+Both rows are met at every corner. The full-scale agreement at ss_85 came
+closer to its limit (0.73 to 1.14 ns), because the model now settles that
+step later than the transistors. A tried variant, the slow component as a
+pole-zero doublet driven by the output's own motion, met both rows at
+ss_n40 (0.99 ns) and ss_85 (0.86 ns), but at tt and ff_n40 its fitted share
+ran to the bound of 0.9 and beyond, so it was not kept.
