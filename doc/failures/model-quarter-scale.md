@@ -50,13 +50,16 @@ In the whole run of commit b3c7dcf the whole circuit's error after a
 quarter-scale step at ss_n40 decays with about the model's own time constant
 (1.9 ns) but is about half the model's from 3 ns on (18.5 against 33.2 mV at
 3 ns, 1.05 against 2.48 mV at 8 ns, model/ss_n40 run folder of that CI run).
-The slew bench's quarter-charge step has a far smaller tail (2.4%), so the whole circuit's
-slow part at that size comes from something that the slew bench's static hold
-network does not hold.
+The second attempt read the slew bench's quarter-charge step through the
+fitted share alone (2.4%) and took it for a smaller tail. Its waveform,
+looked at afterwards, has the whole circuit's tail: 0.79% of the step at
+8 ns and 0.31% at 10 ns, against 0.85% and 0.32%. The low share came from
+the fit, which the model with its clock started at the hold could not match
+at that size.
 
 3. The slow component's clock started when the loop last leaves the slew
-   limit, not when the hold starts. The waveforms of the
-   whole run of b3c7dcf show why one share cannot serve both sizes: after
+   limit, not when the hold starts. The waveforms of the whole run of
+   b3c7dcf show why one share cannot serve both sizes: after
    the last slewing the transistors' error decays with one time constant
    (about 1.95 ns at ss_n40) at both sizes, and at 8 ns the quarter-scale
    error is 0.8% of its step in the whole circuit and in the slew bench with
