@@ -182,14 +182,16 @@ def settling_opens(time, value, final_window, share):
 # Slow settling component by least squares
 # ------------------------------------------------------------------------------
 
-def fit_slow_component(response, time, value, opens, shares, time_constants, steps=60, points=4000):
+def fit_slow_component(response, time, value, opens, shares, time_constants, steps=60, points=4000,
+                       starts_kept=3):
     """(share, time constant, rms error in V) of the slow settling component
     for which the model's response comes closest to value, in the least
     squares sense, on points equally spaced from opens to the end of the
     record. response(share, time_constant) gives the model's (times,
-    values). The best point of the grid of shares and time constants starts
-    a Levenberg-Marquardt search in share and the logarithm of the time
-    constant."""
+    values). The best points of the grid of shares and time constants, one
+    for each of the starts_kept best shares, start Levenberg-Marquardt
+    searches in share and the logarithm of the time constant, and the
+    lowest end point is kept."""
     shares = np.asarray(shares, dtype=float)
     time_constants = np.asarray(time_constants, dtype=float)
     if len(shares) < 3 or len(time_constants) < 3 or shares.min() < 0 or time_constants.min() <= 0:
@@ -213,27 +215,34 @@ def fit_slow_component(response, time, value, opens, shares, time_constants, ste
     def cost(point):
         return float(np.mean(residual(point) ** 2))
 
-    best = min((np.array([share, np.log(tc)]) for share in shares for tc in time_constants), key=cost)
-    damping, delta = 1e-3, 1e-4
-    for _ in range(steps):
-        here = residual(best)
-        jacobian = np.column_stack([(residual(best + delta * axis) - here) / delta for axis in np.eye(2)])
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ here
-        while damping < 1e12:
-            move = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
-            trial = np.clip(best + move, low, high)
-            if cost(trial) < np.mean(here ** 2):
-                break
-            damping *= 4
-        else:
-            break
-        step = trial - best
-        best, damping = trial, damping / 3
-        if np.all(np.abs(step) < 1e-5):
-            break
-    else:
+    def descend(best):
+        damping, delta = 1e-3, 1e-4
+        for _ in range(steps):
+            here = residual(best)
+            jacobian = np.column_stack([(residual(best + delta * axis) - here) / delta for axis in np.eye(2)])
+            normal = jacobian.T @ jacobian
+            gradient = jacobian.T @ here
+            while damping < 1e12:
+                move = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+                trial = np.clip(best + move, low, high)
+                if cost(trial) < np.mean(here ** 2):
+                    break
+                damping *= 4
+            else:
+                return best
+            step = trial - best
+            best, damping = trial, damping / 3
+            if np.all(np.abs(step) < 1e-5):
+                return best
         raise MeasureError(f"the fit did not converge in {steps} steps")
+
+    # The slow part pauses while the loop slews, which can leave the cost
+    # with more than one valley, so the search starts from the best time
+    # constant of each of the best few shares and keeps the lowest end point.
+    grid_points = {share: min((np.array([share, np.log(tc)]) for tc in time_constants), key=cost)
+                   for share in shares}
+    starts = sorted(grid_points.values(), key=cost)[:starts_kept]
+    best = min((descend(start) for start in starts), key=cost)
 
     share, time_constant = float(best[0]), float(np.exp(best[1]))
     if share >= high[0]:

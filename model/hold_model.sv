@@ -153,28 +153,36 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
   // inner state is clamped with it so that it does not wind up while slewing.
   // The slow settling component moves the loop's goal: it starts short of
   // the target by the slow share of the step and closes on the slow time
-  // constant, and the loop follows it. Its clock starts when the loop last
-  // left the slew limit (linear_from): while the input pair is steered fully
-  // the boosters do not settle, so a step that slews keeps its whole slow
-  // share until slewing ends, and a step that never slews starts it at the
-  // beginning of the hold.
-  real output_v = 0.0, inner = 0.0, goal, error, rate, elapsed, linear_from;
+  // constant, and the loop follows it. The part still to come (slow_left)
+  // decays only while the loop is linear: while the input pair is steered
+  // fully the boosters do not settle, so a step that slews keeps its whole
+  // slow share until slewing ends.
+  real output_v = 0.0, inner = 0.0, slow_left, goal, error, rate, demand, last_demand, linear;
 
   always begin
     @(posedge hold);
-    output_v = 0.0;
-    inner    = 0.0;
-    linear_from = began;
+    output_v    = 0.0;
+    inner       = 0.0;
+    slow_left   = slow_share;
+    last_demand = 0.0;
     while (hold) begin
       #(step_ps);
-      elapsed  = $realtime * 1e-12 - linear_from;
-      goal     = target * (1.0 - slow_share * $exp(-elapsed / tau_slow));
+      goal     = target * (1.0 - slow_left);
       error    = goal - output_v;
       inner    = inner + (1.0 - $exp(-pole2 * dt)) * (error - inner);
-      if (inner * unity > slew || inner * unity < -slew) begin
-        inner       = (inner > 0 ? slew : -slew) / unity;
-        linear_from = $realtime * 1e-12;
-      end
+      demand   = (inner < 0 ? -inner : inner) * unity;
+
+      // linear share of the step, split where the demanded rate crosses the
+      // slew rate, so that the slow part moves smoothly with the parameters
+      if (demand <= slew && last_demand <= slew) linear = 1.0;
+      else if (demand > slew && last_demand > slew) linear = 0.0;
+      else if (demand <= slew) linear = (last_demand - slew) / (last_demand - demand);
+      else linear = (slew - last_demand) / (demand - last_demand);
+      if (demand <= slew && last_demand > slew) linear = 1.0 - linear;
+      slow_left   = slow_left * $exp(-linear * dt / tau_slow);
+      last_demand = demand;
+
+      if (demand > slew) inner = (inner > 0 ? slew : -slew) / unity;
       rate     = unity * inner;
       output_v = output_v + dt * rate;
     end

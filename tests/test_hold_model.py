@@ -172,7 +172,8 @@ def test_slow_component_starts_when_slewing_ends(binary, tmp_path):
     # at 0.4 V while the output slews, and the loop leaves the slew limit
     # slew/unity = 0.1 V/ns / (pi/ns) = 32 mV short of it, at 3.68 ns. 10 ns
     # later the output is 0.5 V * (1 - 0.2 * exp(-10/20)) less the loop's
-    # lag; a slow clock started with the hold would be about 10 mV higher.
+    # lag; a slow part that decayed from the start of the hold would be
+    # about 10 mV higher.
     code, _, wave = run_model(binary, tmp_path, clocked([0.25]),
                               [("a0", 1e9), ("slew_v_ns", 0.1), ("slow_share", 0.2), ("slow_ns", 20.0),
                                ("wn_mhz", 1000.0)])

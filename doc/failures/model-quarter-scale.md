@@ -57,34 +57,44 @@ looked at afterwards, has the whole circuit's tail: 0.79% of the step at
 the fit, which the model with its clock started at the hold could not match
 at that size.
 
-3. The slow component's clock started when the loop last leaves the slew
-   limit, not when the hold starts. The waveforms of the whole run of
-   b3c7dcf show why one share cannot serve both sizes: after
-   the last slewing the transistors' error decays with one time constant
-   (about 1.95 ns at ss_n40) at both sizes, and at 8 ns the quarter-scale
-   error is 0.8% of its step in the whole circuit and in the slew bench with
-   a quarter of the charge alike, against 2.1% for the full-scale step. The
-   full-scale step slews for about 1.7 ns longer. A share that decays from
-   the start of the hold loses part of itself while the step slews, so the
-   fit to the full-scale step inflated it (0.42 at ss_n40) and the
-   quarter-scale step, which never slews, kept all of it. With the clock
-   started at the end of slewing the fit gives 0.18 at ss_n40 (rms 0.010 mV,
-   against 0.012 mV before) and the model is kept.
+3. The slow component decays only while the loop is linear and pauses while
+   it slews, where before it decayed from the start of the hold. The
+   waveforms of the whole run of b3c7dcf show why one share cannot serve
+   both sizes: after the last slewing the transistors' error decays with one
+   time constant (about 1.95 ns at ss_n40) at both sizes, and at 8 ns the
+   quarter-scale error is 0.8% of its step in the whole circuit and in the
+   slew bench with a quarter of the charge alike, against 2.1% for the
+   full-scale step. The full-scale step slews for about 1.7 ns longer. A
+   share that decays from the start of the hold loses part of itself while
+   the step slews, so the fit to the full-scale step inflated it (0.42 at
+   ss_n40) and the quarter-scale step, which never slews, kept all of it.
+   With the pause the fit gives 0.20 at ss_n40 (rms 0.010 mV, against
+   0.012 mV before) and the model is kept.
 
-The third attempt was first replayed with the stored waveforms of that run
-at all four corners (the same fit on the same slew bench step, then the
-model on the settle stimuli), then checked with `signoff sim` of the model
-bench at ss_n40.
+A first form of the third attempt restarted the slow clock whenever the loop
+left the slew limit. Where the goal rose faster than the slew rate the loop
+fell back into slewing and the goal dropped again, and the restart fell on
+the 10 ps integration steps, so the fit's cost was jagged and the unit test
+that refits the model's own step found a share of 0.52 against 0.5. The
+pause, split within the step where the demanded rate crosses the slew rate,
+gives a smooth cost, and the fit now starts its search from the three best
+shares of its grid, since the cost can still have more than one valley.
+
+The third attempt was replayed with the stored waveforms of that run at all
+four corners (the same fit on the same slew bench step, then the model on
+the settle stimuli). The first form was also checked with `signoff sim` of
+the model bench at ss_n40 (0.23 and 0.29 ns), which gave exactly the replay's
+figures.
 
 | Corner | slow_share | slow_ns | agree_ns | agree_quarter_ns |
 |---|---|---|---|---|
-| tt | 0.099 | 1.71 | 0.38 | 0.52 |
-| ss_n40 | 0.175 | 1.94 | 0.23 | 0.29 |
-| ss_85 | 0.084 | 2.59 | 1.14 | 0.05 |
-| ff_n40 | 0.384 | 0.94 | 0.35 | 0.19 |
+| tt | 0.112 | 1.71 | 0.38 | 0.38 |
+| ss_n40 | 0.196 | 1.94 | 0.26 | 0.15 |
+| ss_85 | 0.095 | 2.59 | 1.19 | 0.22 |
+| ff_n40 | 0.617 | 0.93 | 0.31 | 0.23 |
 
 Both rows are met at every corner. The full-scale agreement at ss_85 came
-closer to its limit (0.73 to 1.14 ns), because the model now settles that
+closer to its limit (0.73 to 1.19 ns), because the model now settles that
 step later than the transistors. A tried variant, the slow component as a
 pole-zero doublet driven by the output's own motion, met both rows at
 ss_n40 (0.99 ns) and ss_85 (0.86 ns), but at tt and ff_n40 its fitted share
