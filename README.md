@@ -29,7 +29,7 @@ The table below gives the rows of the specification and the project's own rows a
 | selftest_pass | 1 | 1 | all | core extracted | met |
 | selftest_clocks | ≤ 32 | 17 | all | core extracted | met |
 | selftest_mismatch, 6 samples | 1 | 1 | tt | core extracted | met |
-| model_agree | ≤ 1.5 ns | 0.73 ns | ss_85 | model against core extracted | met |
+| model_agree | ≤ 1.5 ns | 1.19 ns | ss_85 | model against core extracted, run of 5597019 | met |
 | function_tt | ≤ 0.5 LSB | 0.113 LSB | tt | core extracted | met |
 | function | ≤ 1 LSB | 0.230 LSB | ff_n40 | core extracted | met |
 | startup | ≤ 2000 ns | 406 ns | ss_n40 | core extracted | met |
@@ -49,7 +49,7 @@ The table below gives the rows of the specification and the project's own rows a
 | gain at ff, 1.62 V, 85 C (project) | ≥ 80 dB | 87.6 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
 | gain_mismatch, lowest of 16 samples (project) | ≥ 80 dB | 87.6 dB | ss_85 | core extracted | met |
 | gain_ff_low_supply_hot_mismatch, lowest of 16 samples (project) | ≥ 80 dB | 84.1 dB | ff_n40 at 1.62 V, 85 C | core extracted | met |
-| model_agree_quarter, ±0.125 V held steps (project) | ≤ 1.5 ns | 1.64 ns | ss_n40 | model against core extracted | missed, listed open |
+| model_agree_quarter, ±0.125 V held steps (project) | ≤ 1.5 ns | 0.38 ns | tt | model against core extracted, run of 5597019 | met |
 | bootsw_ron, departure from the mean, 0.6 to 1.1 V (project) | ≤ 10 % | 2.40 % | ss_85 | schematic | met |
 | bootsw_cb, bootstrap capacitor over the boosted node (project) | ≥ 10 | 31.4 | ss_85 | schematic | met |
 | bootsw_stress, any two terminals above VDDA (project) | ≤ 50 mV | 34.8 mV | ff_n40 | schematic | met |
@@ -63,7 +63,7 @@ The table below gives the rows of the specification and the project's own rows a
 | cmp_eval_current (project) | ≤ 2 uA | 0.005 uA | ss_85 | schematic | met |
 | clkgen_power (project) | ≤ 150 uW | 76.5 uW | ff_n40 | schematic | met |
 
-signoff/ota_gb.toml ended SIGNOFF PASS: DRC and LVS clean on all three drawn blocks, the planted tail-contact fault caught, and core_gain at 91.39 dB worst at ss_85, extracted. signoff/keen-hold.toml ended SIGNOFF OPEN. Every row that gates was met except the project row model_agree_quarter, which missed 1.5 ns at ss_n40 by 0.14 ns after the input switch changed, and stands in signoff/pending with its figure and the attempts so far (doc/failures/model-quarter-scale.md). Its three planted faults were caught: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (noise). The stretch row settle_16 is printed as missed, gates nothing, and stands in signoff/pending. signoff/pending also lists the later work that is not built yet.
+signoff/ota_gb.toml ended SIGNOFF PASS: DRC and LVS clean on all three drawn blocks, the planted tail-contact fault caught, and core_gain at 91.39 dB worst at ss_85, extracted. signoff/keen-hold.toml ended SIGNOFF OPEN. Every row that gates was met except the project row model_agree_quarter, which missed 1.5 ns at ss_n40 by 0.14 ns after the input switch changed. The hold model's slow part now pauses while the loop slews (doc/failures/model-quarter-scale.md), and in the whole run of commit 5597019, same circuit, both model rows are met at every corner (worst 1.19 ns full scale at ss_85, 0.38 ns quarter scale at tt). Its three planted faults were caught: the booster polarity fault (boostp_pm), the zero-step bits of the sequencer (seq_bench) and the quarter-width bias tail (noise). The stretch row settle_16 is printed as missed, gates nothing, and stands in signoff/pending. signoff/pending also lists the later work that is not built yet.
 
 ## 2. Use
 

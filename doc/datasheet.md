@@ -208,8 +208,8 @@ The table below gives every row of the specification and the project's own rows 
 | Self-test reports pass | 1 | 1 | 1 | every corner | core extracted |
 | Clocks from TEST rising to DONE rising | ≤ 32 | 17 | 17 | every corner | core extracted |
 | Self-test passes in every mismatch sample (6 samples) | 1 | 1 | 1 | tt | core extracted |
-| Model and transistors agree on the 0.05% settling time, full-scale steps | ≤ 1.5 ns | 0.42 ns | 0.73 ns | ss_85 | model against core extracted |
-| Same, quarter-scale steps (project) | ≤ 1.5 ns | 0.96 ns | 1.64 ns (missed) | ss_n40 | model against core extracted |
+| Model and transistors agree on the 0.05% settling time, full-scale steps | ≤ 1.5 ns | 0.38 ns | 1.19 ns | ss_85 | model against core extracted, run of 5597019 |
+| Same, quarter-scale steps (project) | ≤ 1.5 ns | 0.38 ns | 0.38 ns | tt | model against core extracted, run of 5597019 |
 | Sequencer in d_cosim with a fixed passing comparator answer gives the passing word | 1 | 1 | | tt | RTL in d_cosim |
 | Bootstrapped switch on-resistance, largest departure from its mean, 0.6 to 1.1 V (project) | ≤ 10 % | 1.52 % | 2.40 % | ss_85 | schematic |
 | Bootstrap capacitor over the boosted node's capacitance (project) | ≥ 10 | 38.2 | 31.4 | ss_85 | schematic |
@@ -386,7 +386,7 @@ model/hold_model.sv is a timed real-number model of the stage for system simulat
 |---|---|
 | final value | (Cs + Cf)/Cf / (1 + 1/(A0·β)) · (sampled input + offset + noise draw) |
 | loop | integrator at ωu = ωn/(2ζ) behind a second pole p2 = 2ζωn, output rate clamped to the slew rate |
-| slow settling component | the loop's goal approaches the final value as 1 - k·exp(-t/τs) |
+| slow settling component | the loop's goal approaches the final value as 1 - k·exp(-t/τs), with t counted only while the loop is linear, so the slow part waits while the output slews |
 | noise | Gaussian draw per sample with a fixed seed, sigma from the noise bench |
 
 Every parameter is measured at the corner by the model bench (model/model_bench.py, rows model_agree and model_agree_quarter) from the block benches, through the same extracted core and schematics as the other rows. None is typed in, and none is chosen to match a settling time.
@@ -402,16 +402,16 @@ Every parameter is measured at the corner by the model bench (model/model_bench.
 | noise | noise bench at the corner's own temperature |
 | hold delay | CLK fall to the 50% rise of PH2 in the settle run |
 
-The fitted share k runs from 0.17 at ss_85 to 0.86 at ff_n40 and τs from 1.0 to 2.6 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V, row model_agree) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V, row model_agree_quarter) within 1.5 ns of the transistors at every corner but one. Quarter-scale steps at ss_n40 miss that by 0.14 ns since the bootstrapped switch replaced the input gates (doc/failures/model-quarter-scale.md). The figures below are from the model bench in the whole `.ci/run` on a clean clone of commit b3c7dcf (build/signoff/keen-hold/spec/model/CORNER/command.log, core extracted, other blocks as schematics). Each settling time is the later of the two steps, and each agreement is the larger difference of the two steps taken one by one.
+The fitted share k runs from 0.09 at ss_85 to 0.62 at ff_n40 and τs from 0.9 to 2.6 ns, so the slow component is a large part of the step and not a small doublet. The booster crossover from boostloop, which was tried first, is as fast as the main loop and cannot explain it (doc/failures/model-settling.md records the attempts). The model is judged on steps that the fit never sees. It settles the whole IP's full-scale steps (benches/settle.sp, held -0.5 and +0.5 V, row model_agree) and quarter-scale steps (benches/settle_quarter.sp, held -0.125 and +0.125 V, row model_agree_quarter) within 1.5 ns of the transistors at every corner. The figures below are from the model bench in the whole `.ci/run` on a clean clone of commit 5597019 (build/signoff/keen-hold/spec/model/CORNER/command.log, core extracted, other blocks as schematics), whose circuit is that of b3c7dcf. Each settling time is the later of the two steps, and each agreement is the larger difference of the two steps taken one by one.
 
-| Corner | Full scale, model | Full scale, transistors | agree_ns | Quarter scale, model | Quarter scale, transistors | agree_quarter_ns | Slew rate | k | τs |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.70 ns | 12.29 ns | 0.42 ns | 10.24 ns | 9.32 ns | 0.96 ns | 0.126 V/ns | 0.29 | 1.74 ns |
-| ss_n40 | 13.87 ns | 14.02 ns | 0.15 ns | 11.16 ns | 9.73 ns | 1.64 ns (missed) | 0.114 V/ns | 0.42 | 1.96 ns |
-| ss_85 | 16.97 ns | 16.24 ns | 0.73 ns | 13.35 ns | 11.97 ns | 1.42 ns | 0.100 V/ns | 0.17 | 2.62 ns |
-| ff_n40 | 9.25 ns | 9.19 ns | 0.06 ns | 7.73 ns | 6.88 ns | 0.91 ns | 0.157 V/ns | 0.86 | 1.03 ns |
+| Corner | Full scale, model | Full scale, transistors | agree_ns | Quarter scale, model | Quarter scale, transistors | agree_quarter_ns | k | τs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.67 ns | 12.29 ns | 0.38 ns | 8.94 ns | 9.32 ns | 0.38 ns | 0.11 | 1.71 ns |
+| ss_n40 | 14.26 ns | 14.02 ns | 0.26 ns | 9.66 ns | 9.73 ns | 0.14 ns | 0.20 | 1.94 ns |
+| ss_85 | 17.42 ns | 16.24 ns | 1.19 ns | 12.15 ns | 11.97 ns | 0.22 ns | 0.09 | 2.59 ns |
+| ff_n40 | 8.88 ns | 9.19 ns | 0.31 ns | 7.05 ns | 6.88 ns | 0.23 ns | 0.62 | 0.93 ns |
 
-The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched, so it settles full-scale steps early. It settles quarter-scale steps late, which suggests that the transistors' slow part is a smaller share of a small step, while the model's share is one constant. Its gain is one constant too, so it shows no gain nonlinearity.
+The model leaves out the first nanosecond of the hold, where the output first moves about 0.09 V against the step while the feedback capacitor is switched. Its gain is one constant, so it shows no gain nonlinearity. The slow part pauses while the loop slews because the transistors' error after the last slewing decays with one time constant at both step sizes, and a share that also decayed during slewing had to be inflated to fit the full-scale step (doc/failures/model-quarter-scale.md).
 
 The long records of the model run a 4096-sample coherent sine at 8.12 MHz (`make model-spectrum`, doc/records/model_spectrum.txt) and a slow ramp over the full scale (`make model-ramp`, doc/records/model_ramp.txt), with parameters from model bench runs at tt and ss_85 that the targets start. These are model figures. The records were rerun at commit c048dd7, whose circuit is that of 3df18d8, and the model bench gave exactly the parameters of the whole run at both corners. They were not rerun with the bootstrapped switch. In the whole run of commit b3c7dcf the slew rate and the slow component differ from those parameters by under 2% at tt and ss_85, but the noise draw rose from 176 to 181 uV at tt and from 187 to 194 uV at ss_85, with the track network's share (section 10), so the SNDR below would be about 0.3 dB lower now.
 
@@ -452,8 +452,6 @@ The model's output spectrum at tt (`make model-spectrum`, 4096 samples, kT/C noi
 ## 14. Open items
 
 One stretch goal of the specification is missed and stays open. Settling at ss_85 takes 16.24 ns against the stretch goal of 16 ns (the row itself is 20 ns), in the whole `.ci/run` on a clean clone of commit b3c7dcf with the core extracted. The row is printed as missed in every run, gates nothing and is listed in signoff/pending. The other stretch goal, a DC gain of 90 dB, is met, with 91.39 dB at ss_85.
-
-One project row is missed. The model settles quarter-scale steps 1.64 ns later than the transistors at ss_n40, against 1.5 ns, in the same run. The transistors settle both step sizes sooner with the bootstrapped switch, and the model's slow settling component is one share of every step (doc/failures/model-quarter-scale.md records the figures and two attempts). The row is listed in signoff/pending.
 
 Only the OTA core is drawn. Every other block (bias, cmfb, the switches and their clock driver, the comparators and the clock generator) is simulated as a schematic with estimated wire loads, and the figures that depend on them carry that estimate. The noise row is an estimate from `.noise` of the track and hold networks, since ngspice has no periodic noise analysis. The model leaves out the first nanosecond of the hold and any gain nonlinearity (section 12). The self-test's limits are given in section 7.
 
