@@ -239,10 +239,10 @@ def fit_slow_component(response, time, value, opens, shares, time_constants, ste
     # The slow part pauses while the loop slews, which can leave the cost
     # with more than one valley, so the search starts from the best time
     # constant of each of the best few shares and keeps the lowest end point.
-    grid_points = {share: min((np.array([share, np.log(tc)]) for tc in time_constants), key=cost)
-                   for share in shares}
-    starts = sorted(grid_points.values(), key=cost)[:starts_kept]
-    best = min((descend(start) for start in starts), key=cost)
+    scored = [min((cost(point), tuple(point)) for point in ([share, np.log(tc)] for tc in time_constants))
+              for share in shares]
+    ends = [descend(np.array(point)) for _, point in sorted(scored)[:starts_kept]]
+    best = min(ends, key=cost)
 
     share, time_constant = float(best[0]), float(np.exp(best[1]))
     if share >= high[0]:

@@ -176,9 +176,8 @@ module hold_model (input logic CLK, input logic [1:0] SEL, input logic HOLDX,
       // slew rate, so that the slow part moves smoothly with the parameters
       if (demand <= slew && last_demand <= slew) linear = 1.0;
       else if (demand > slew && last_demand > slew) linear = 0.0;
-      else if (demand <= slew) linear = (last_demand - slew) / (last_demand - demand);
+      else if (demand <= slew) linear = (slew - demand) / (last_demand - demand);
       else linear = (slew - last_demand) / (demand - last_demand);
-      if (demand <= slew && last_demand > slew) linear = 1.0 - linear;
       slow_left   = slow_left * $exp(-linear * dt / tau_slow);
       last_demand = demand;
 
